@@ -1,0 +1,80 @@
+hansamp device thresholds and sampling switch
+
+* threshold against length
+* constant-current threshold at 100 nA times W/L, |Vds| 50 mV
+.param vlin=0.05
+vg gate 0 0
+vgp gatep 0 0
+
+vdn1 dn1 0 {vlin}
+vdn2 dn2 0 {vlin}
+vdn3 dn3 0 {vlin}
+vdn4 dn4 0 {vlin}
+vdn5 dn5 0 {vlin}
+vdn6 dn6 0 {vlin}
+xn1 dn1 gate 0 0 sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=4.36u pd=4.36u
+xn2 dn2 gate 0 0 sg13_lv_nmos w=2u l=0.3u as=0.36p ad=0.36p ps=4.36u pd=4.36u
+xn3 dn3 gate 0 0 sg13_lv_nmos w=2u l=0.5u as=0.36p ad=0.36p ps=4.36u pd=4.36u
+xn4 dn4 gate 0 0 sg13_lv_nmos w=2u l=1u as=0.36p ad=0.36p ps=4.36u pd=4.36u
+xn5 dn5 gate 0 0 sg13_lv_nmos w=2u l=2u as=0.36p ad=0.36p ps=4.36u pd=4.36u
+xn6 dn6 gate 0 0 sg13_lv_nmos w=2u l=5u as=0.36p ad=0.36p ps=4.36u pd=4.36u
+
+* pmos with source at 0 and body at 0, gate and drain negative
+vdp1 dp1 0 {-vlin}
+vdp2 dp2 0 {-vlin}
+vdp3 dp3 0 {-vlin}
+vdp4 dp4 0 {-vlin}
+vdp5 dp5 0 {-vlin}
+vdp6 dp6 0 {-vlin}
+xp1 dp1 gatep 0 0 sg13_lv_pmos w=2u l=0.13u as=0.36p ad=0.36p ps=4.36u pd=4.36u
+xp2 dp2 gatep 0 0 sg13_lv_pmos w=2u l=0.3u as=0.36p ad=0.36p ps=4.36u pd=4.36u
+xp3 dp3 gatep 0 0 sg13_lv_pmos w=2u l=0.5u as=0.36p ad=0.36p ps=4.36u pd=4.36u
+xp4 dp4 gatep 0 0 sg13_lv_pmos w=2u l=1u as=0.36p ad=0.36p ps=4.36u pd=4.36u
+xp5 dp5 gatep 0 0 sg13_lv_pmos w=2u l=2u as=0.36p ad=0.36p ps=4.36u pd=4.36u
+xp6 dp6 gatep 0 0 sg13_lv_pmos w=2u l=5u as=0.36p ad=0.36p ps=4.36u pd=4.36u
+
+* sampling switch, 1 um NMOS and 1 um PMOS, one device pair
+* on: both sides at the top of the sampled range, 1 mV across
+.param vtop=0.41 vbot=0.12 wsw=1u
+vsupply vddn 0 {vdd}
+von_a ona 0 {vtop}
+von_b onb 0 {vtop+1m}
+xson_n onb vddn ona 0 sg13_lv_nmos w={wsw} l=0.13u as=0.18p ad=0.18p ps=2.36u pd=2.36u
+xson_p onb 0 ona vddn sg13_lv_pmos w={wsw} l=0.13u as=0.18p ad=0.18p ps=2.36u pd=2.36u
+
+* off: held node at the top, track node at the bottom
+voff_h offh 0 {vtop}
+voff_t offt 0 {vbot}
+xsoff_n offh 0 offt 0 sg13_lv_nmos w={wsw} l=0.13u as=0.18p ad=0.18p ps=2.36u pd=2.36u
+xsoff_p offh vddn offt vddn sg13_lv_pmos w={wsw} l=0.13u as=0.18p ad=0.18p ps=2.36u pd=2.36u
+
+.control
+set wr_singlescale
+
+* switch figures at the operating point
+op
+let ron = 1m / abs(i(von_b))
+let ioff = abs(i(voff_h))
+print ron
+print ioff
+
+* nmos sweep
+dc vg 0 1.0 2m
+let in1 = -i(vdn1)
+meas dc vtn_l013 when in1=1.538e-6
+meas dc vtn_l030 when i(vdn2)=-0.667e-6
+meas dc vtn_l050 when i(vdn3)=-0.4e-6
+meas dc vtn_l100 when i(vdn4)=-0.2e-6
+meas dc vtn_l200 when i(vdn5)=-0.1e-6
+meas dc vtn_l500 when i(vdn6)=-0.04e-6
+
+* pmos sweep
+dc vgp 0 -1.0 -2m
+meas dc vtp_l013 when i(vdp1)=1.538e-6
+meas dc vtp_l030 when i(vdp2)=0.667e-6
+meas dc vtp_l050 when i(vdp3)=0.4e-6
+meas dc vtp_l100 when i(vdp4)=0.2e-6
+meas dc vtp_l200 when i(vdp5)=0.1e-6
+meas dc vtp_l500 when i(vdp6)=0.04e-6
+.endc
+.end

@@ -1,0 +1,31 @@
+* hansamp sampling cell
+
+.subckt hansamp_cell trk q hold_b rsel line vdd vss
+
+* track gate drive, track = q and not hold
+xgn1 track_b q ng vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgn2 ng hold_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgp1 track_b q vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgp2 track_b hold_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* inverter sized for a sharp turn-off edge on the 3 um switch gate
+xin track track_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xip track track_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* sampling switch
+* 3 um NMOS: 2.7 kOhm at ss_cold, 0.41 V, a 390 MHz pole on 150 fF
+* ff_hot off-current of the pair about 35 pA, 1.1 mV over 4.2 us
+xsn trk track held vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* PMOS of equal width mostly cancels the NMOS channel charge
+xsp trk track_b held vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* hold capacitor, 10 um square of cmim, about 150 fF
+xc held vss cap_cmim w=10u l=10u
+
+* PMOS follower onto the line, body on its own source well
+* 2 um by 0.3 um keeps its gate near 10 fF against the 150 fF hold node
+xf line held drain line sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* read switch in the follower drain
+xr drain rsel vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.ends hansamp_cell
