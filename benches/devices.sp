@@ -39,14 +39,26 @@ xp6 dp6 gatep 0 0 sg13_lv_pmos w=2u l=5u as=0.36p ad=0.36p ps=4.36u pd=4.36u
 vsupply vddn 0 {vdd}
 von_a ona 0 {vtop}
 von_b onb 0 {vtop+1m}
-xson_n onb vddn ona 0 sg13_lv_nmos w={wsw} l=0.13u as=0.18p ad=0.18p ps=2.36u pd=2.36u
-xson_p onb 0 ona vddn sg13_lv_pmos w={wsw} l=0.13u as=0.18p ad=0.18p ps=2.36u pd=2.36u
+xson_n onb vddn ona 0 sg13_lv_nmos w={wsw} l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xson_p onb 0 ona vddn sg13_lv_pmos w={wsw} l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* off: held node at the top, track node at the bottom
-voff_h offh 0 {vtop}
+* off: held node at one end, track node at the other, NMOS and PMOS apart
+voff_hn offhn 0 {vtop}
+voff_hp offhp 0 {vtop}
 voff_t offt 0 {vbot}
-xsoff_n offh 0 offt 0 sg13_lv_nmos w={wsw} l=0.13u as=0.18p ad=0.18p ps=2.36u pd=2.36u
-xsoff_p offh vddn offt vddn sg13_lv_pmos w={wsw} l=0.13u as=0.18p ad=0.18p ps=2.36u pd=2.36u
+xsoff_n offhn 0 offt 0 sg13_lv_nmos w={wsw} l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsoff_p offhp vddn offt vddn sg13_lv_pmos w={wsw} l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+voff_ln offln 0 {vbot}
+voff_lp offlp 0 {vbot}
+voff_u offu 0 {vtop}
+xsofl_n offln 0 offu 0 sg13_lv_nmos w={wsw} l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsofl_p offlp vddn offu vddn sg13_lv_pmos w={wsw} l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* cell follower gate with the idle line at vdd, gate at each end of the range
+vfg_l fgl 0 {vbot}
+vfg_h fgh 0 {vtop}
+xfl vddn fgl vddn vddn sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfh vddn fgh vddn vddn sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
 set wr_singlescale
@@ -54,9 +66,16 @@ set wr_singlescale
 * switch figures at the operating point
 op
 let ron = 1m / abs(i(von_b))
-let ioff = abs(i(voff_h))
+* current into the held node, positive where it charges it
+let ioff_top_n = i(voff_hn)
+let ioff_top_p = i(voff_hp)
+let ioff_bottom_n = i(voff_ln)
+let ioff_bottom_p = i(voff_lp)
+let igate_bottom = i(vfg_l)
+let igate_top = i(vfg_h)
+print igate_bottom igate_top
 print ron
-print ioff
+print ioff_top_n ioff_top_p ioff_bottom_n ioff_bottom_p
 
 * nmos sweep
 dc vg 0 1.0 2m

@@ -3,7 +3,7 @@ hansamp front end loop stability
 * supply and bias currents
 vsupply vdd 0 {vdd}
 vtia vdd vdd_tia 0
-itia vdd ib_tia 50u
+itia vdd ib_tia 100u
 isf vdd ib_sf 50u
 iread vdd ib_read 20u
 
@@ -11,7 +11,7 @@ iread vdd ib_read 20u
 csensor in 0 2p
 isensor in 0 dc 0
 
-* ac test currents into both ends of the feedback network
+* ac test currents at both ends of the feedback network
 iprobe_in 0 in dc 0 ac 0
 iprobe_out 0 tia_out dc 0 ac 0
 
@@ -33,7 +33,7 @@ let idc[1] = 0.35m
 let k = 0
 while k < 2
 
-  * set the sensor current and print the operating point
+  * set the sensor current
   let idc_now = idc[k]
   alter isensor dc = idc_now
   op
@@ -53,7 +53,8 @@ while k < 2
   let z12 = v(in)
   let z22 = v(tia_out)
 
-  * return ratio of the non-reciprocal part of the in to tia_out two-port, all loads kept
+  * Take the return ratio of the non-reciprocal part of the in to tia_out two-port.
+  * The port list leaves no break point in the feedback branch, and this keeps every load in place.
   let z11 = {$first}.z11
   let z21 = {$first}.z21
   let det = z11 * z22 - z12 * z21
@@ -67,7 +68,10 @@ while k < 2
   let zt = abs(z21)
   let zout = abs(z22)
 
-  * crossover and margin
+  * find crossover and margin
+  * Preset to -1, because a failed measure keeps its old value.
+  let f_cross = -1
+  let f_tia = -1
   meas ac t_dc find tmag at = 1e6
   meas ac t_dc_phase find tphase at = 1e6
   meas ac f_cross when tmag = 1 fall = 1
@@ -77,6 +81,10 @@ while k < 2
   meas ac f_tia when zt = zt_3db fall = 1
   meas ac zout_lf find zout at = 1e6
   meas ac zout_100m find zout at = 100e6
+  if f_cross < 0
+    echo "error: loop gain never falls through 1"
+    quit 1
+  end
   let pm = 180 + phase_cross
   echo "loop gain $&t_dc at phase $&t_dc_phase deg, crossover $&f_cross Hz, margin $&pm deg"
   echo "transimpedance $&zt_lf Ohm, -3 dB at $&f_tia Hz, output impedance $&zout_lf Ohm at 1 MHz, $&zout_100m Ohm at 100 MHz"
@@ -85,6 +93,8 @@ while k < 2
   end
   let k = k + 1
 end
-print pm_worst
+* report the worse end of the range
+let phase_margin_deg = pm_worst
+print phase_margin_deg
 .endc
 .end

@@ -1,6 +1,6 @@
 hansamp trigger delay at 10 mV overdrive
 
-.param threshold=0.52 istart=0 ifinal=30u tstep=2n tedge=100p
+.param threshold=0.52 sweep=0 istart=0 ifinal=30u tstep=2n tedge=100p
 
 * supplies, one source for each block so the comparator current reads alone
 vsupply vdd 0 {vdd}
@@ -9,7 +9,7 @@ vcmp vdd vdd_cmp 0
 vbuffer vdd vdd_buf 0
 
 * bias currents
-itia vdd ib_tia 50u
+itia vdd ib_tia 100u
 isf vdd ib_sf 50u
 iread vdd ib_read 20u
 icmp vdd_cmp ib_cmp 50u
@@ -27,8 +27,8 @@ xa trk vdd out ib_read vdd 0
 + hansamp_array
 cline out 0 2p
 
-* threshold from a DAC with its decoupling
-vlevel level 0 {threshold}
+* threshold from a DAC with its decoupling, ramped only for the offset
+vlevel level 0 pwl(0 {threshold+sweep} 10n {threshold+sweep} 110n {threshold-sweep} 120n {threshold-sweep} 220n {threshold+sweep})
 rlevel level vth 1k
 clevel vth 0 1p
 
@@ -39,7 +39,7 @@ ctrig trig 0 5f
 xcatch caught trig vdd_buf 0 sg13g2_buf_1
 
 .control
-save tia_out trig vdd vcmp#branch
+save tia_out vth trig vdd vcmp#branch
 set valid = 1
 
 * rest level, logic threshold and transimpedance
@@ -58,11 +58,22 @@ echo rest level $restlevel V, transimpedance $transimpedance Ohm
 * case a, 20 mV below to 10 mV above a threshold 20 mV above rest
 let thr = $restlevel + 0.02
 let low = (thr - 0.02 - $restlevel)/$transimpedance
-let high = (thr + 0.01 - $restlevel)/$transimpedance
+set low = "$&low"
 set thrlevel = "$&thr"
-alterparam threshold = $&thr
-alterparam istart = $&low
-alterparam ifinal = $&high
+alterparam threshold = $thrlevel
+let target = thr + 0.01
+set target = "$&target"
+let high = (target - $restlevel)/$transimpedance
+set high = "$&high"
+
+* correct the final current for the front end's own nonlinearity
+alterparam istart = $high
+reset
+op
+let high = $high + ($target - v(tia_out))/$transimpedance
+set high = "$&high"
+alterparam istart = $low
+alterparam ifinal = $high
 reset
 tran 2p 6n
 let tin = -1
@@ -87,11 +98,21 @@ end
 
 * case b, rest to 10 mV above a threshold 20 mV above rest
 let thr = $restlevel + 0.02
-let high = (thr + 0.01 - $restlevel)/$transimpedance
 set thrlevel = "$&thr"
-alterparam threshold = $&thr
+alterparam threshold = $thrlevel
+let target = thr + 0.01
+set target = "$&target"
+let high = (target - $restlevel)/$transimpedance
+set high = "$&high"
+
+* correct the final current for the front end's own nonlinearity
+alterparam istart = $high
+reset
+op
+let high = $high + ($target - v(tia_out))/$transimpedance
+set high = "$&high"
 alterparam istart = 0
-alterparam ifinal = $&high
+alterparam ifinal = $high
 reset
 tran 2p 6n
 let tin = -1
@@ -100,6 +121,9 @@ let before = 1
 meas tran tin when v(tia_out)=$thrlevel rise=1
 meas tran tout when v(trig)=$half rise=1
 meas tran before find v(trig) at=1.9n
+meas tran settled find v(tia_out) at=6n
+let overdrive = (settled - $thrlevel)*1e3
+echo case b settles $&overdrive mV over the threshold
 if tin > 0 & tout > tin & before < $half
   let delay = (tout - tin)*1e9
   set delay_b = "$&delay"
@@ -110,11 +134,21 @@ end
 
 * case c, rest to 10 mV above a threshold 150 mV above rest
 let thr = $restlevel + 0.15
-let high = (thr + 0.01 - $restlevel)/$transimpedance
 set thrlevel = "$&thr"
-alterparam threshold = $&thr
+alterparam threshold = $thrlevel
+let target = thr + 0.01
+set target = "$&target"
+let high = (target - $restlevel)/$transimpedance
+set high = "$&high"
+
+* correct the final current for the front end's own nonlinearity
+alterparam istart = $high
+reset
+op
+let high = $high + ($target - v(tia_out))/$transimpedance
+set high = "$&high"
 alterparam istart = 0
-alterparam ifinal = $&high
+alterparam ifinal = $high
 reset
 tran 2p 6n
 let tin = -1
@@ -134,33 +168,35 @@ else
   echo case c gave no valid delay
 end
 
-* offset and hysteresis at the rest level, threshold swept down then up
+* offset and hysteresis at the rest level, threshold ramped down then up
+* A slow ramp stands in for a dc sweep, because every dc point of the front end
+* with its array falls back to a transient operating point.
 alterparam threshold = $restlevel
+alterparam sweep = 5m
 alterparam istart = 0
 alterparam ifinal = 0
 reset
-let top = $restlevel + 0.01
-let bottom = $restlevel - 0.01
-set top = "$&top"
-set bottom = "$&bottom"
+tran 10p 220n 0 0.5n
 let tripdown = 0
 let tripup = 0
-dc vlevel $top $bottom -0.1m
-meas dc tripdown when v(trig)=$half rise=1
-set tripdown = "$&tripdown"
-dc vlevel $bottom $top 0.1m
-meas dc tripup when v(trig)=$half fall=1
-set tripup = "$&tripup"
+meas tran tdown when v(trig)=$half rise=1
+meas tran tup when v(trig)=$half fall=1
+meas tran tripdown find v(vth) at=$&tdown
+meas tran tripup find v(vth) at=$&tup
+meas tran inpdown find v(tia_out) at=$&tdown
+meas tran inpup find v(tia_out) at=$&tup
+let offset = ((inpdown - tripdown) + (inpup - tripup))/2*1e3
+let hysteresis = (tripup - tripdown)*1e3
+set offset_mv = "$&offset"
+set hysteresis_mv = "$&hysteresis"
 
 * figures
 echo delay_a_ns = $delay_a
 echo delay_b_ns = $delay_b
 echo delay_c_ns = $delay_c
 echo icmp_ma = $icmp_ma
-let offset = ($restlevel - ($tripdown + $tripup)/2)*1e3
-let hysteresis = ($tripup - $tripdown)*1e3
-echo offset_mv = $&offset
-echo hysteresis_mv = $&hysteresis
+echo offset_mv = $offset_mv
+echo hysteresis_mv = $hysteresis_mv
 if $valid = 1
   let worst = max($delay_a, max($delay_b, $delay_c))
   echo delay_ns = $&worst

@@ -29,50 +29,30 @@ xrn2n ckn ckn_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=
 xrn2p ckn ckn_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * pulse width delay, phase 1
-xd11n dly1_1 ckp vss vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel sets the pulse width
-xd11p dly1_1 ckp vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd12n dly1_2 dly1_1 vss vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd12p dly1_2 dly1_1 vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd13n dly1_3 dly1_2 vss vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd13p dly1_3 dly1_2 vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd14n dly1_4 dly1_3 vss vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd14p dly1_4 dly1_3 vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd15n dly1_b dly1_4 vss vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd15p dly1_b dly1_4 vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd11n dly1_1 ckp vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel sets the pulse width
+xd11p dly1_1 ckp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd12n dly1_2 dly1_1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd12p dly1_2 dly1_1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd13n dly1_b dly1_2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd13p dly1_b dly1_2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * pulse width delay, phase 2
-xd21n dly2_1 ckn vss vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel sets the pulse width
-xd21p dly2_1 ckn vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd22n dly2_2 dly2_1 vss vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd22p dly2_2 dly2_1 vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd23n dly2_3 dly2_2 vss vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd23p dly2_3 dly2_2 vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd24n dly2_4 dly2_3 vss vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd24p dly2_4 dly2_3 vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd25n dly2_b dly2_4 vss vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd25p dly2_b dly2_4 vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd21n dly2_1 ckn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel sets the pulse width
+xd21p dly2_1 ckn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd22n dly2_2 dly2_1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd22p dly2_2 dly2_1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd23n dly2_b dly2_2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd23p dly2_b dly2_2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ungated pulses clock the synchroniser
-xu1n1 u1_b ckp u1_m vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xu1n2 u1_m dly1_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xu1p1 u1_b ckp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xu1p2 u1_b dly1_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xu1n u1 u1_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xu1p u1 u1_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xu2n1 u2_b ckn u2_m vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xu2n2 u2_m dly2_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xu2p1 u2_b ckn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xu2p2 u2_b dly2_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xu2n u2 u2_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xu2p u2 u2_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* run synchronisers; en1 moves only inside a phase 2 pulse and en2 inside a phase 1 pulse
-xsn1 run sn1 u2 u2_b vdd vss hansamp_clkgen_sync
-xsn2 sn1 sn2 u1 u1_b vdd vss hansamp_clkgen_sync
-xsn3 sn2 en1 u2 u2_b vdd vss hansamp_clkgen_sync
-xsp1 run sp1 u1 u1_b vdd vss hansamp_clkgen_sync
-xsp2 sp1 sp2 u2 u2_b vdd vss hansamp_clkgen_sync
-xsp3 sp2 en2 u1 u1_b vdd vss hansamp_clkgen_sync
+* run synchronisers, three latches on alternate clock halves
+* en1 moves only while ck_n is high and en2 only while ck_p is high, so neither
+* changes under its own phase pulse.
+xsn1 run sn1 ckn ckn_b vdd vss hansamp_clkgen_sync
+xsn2 sn1 sn2 ckp ckp_b vdd vss hansamp_clkgen_sync
+xsn3 sn2 en1 ckn ckn_b vdd vss hansamp_clkgen_sync
+xsp1 run sp1 ckp ckp_b vdd vss hansamp_clkgen_sync
+xsp2 sp1 sp2 ckn ckn_b vdd vss hansamp_clkgen_sync
+xsp3 sp2 en2 ckp ckp_b vdd vss hansamp_clkgen_sync
 xst1n stop1 en1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xst1p stop1 en1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xst2n stop2 en2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -180,9 +160,13 @@ xsbp2 set_b en2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 
 * dummy gates bring the hold clocks to the phase line load of 16 latches
 xy1n vss hc1 vss vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xy1p vdd hc1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xz1p vdd hc1_b vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xz1n vss hc1_b vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xy2n vss hc2 vss vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xy2p vdd hc2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xz2p vdd hc2_b vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xz2n vss hc2_b vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
 * wire estimates, hold clocks routed beside the phase spine
 cw_hc1 hc1 vss 40f

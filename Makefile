@@ -1,0 +1,56 @@
+# hansamp
+
+PYTHON ?= python3
+VENV := build/venv
+VPY := $(VENV)/bin/python
+CONFIG := signoff/hansamp.toml
+RTL := rtl/hansamp_ctrl.sv rtl/hansamp_ctrl_cosim.sv
+VVP := build/rtl/hansamp_ctrl.vvp
+
+.PHONY: all rtl venv typical devices unit test signoff clean
+
+all: rtl
+
+# controller for the d_cosim decks
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s hansamp_ctrl_cosim $(RTL)
+
+# measurement scripts' packages
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# whole channel at tt, with a plot of the record
+typical: rtl venv
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) channel --corner tt --out build/typical
+	$(VPY) scripts/plot_record.py build/typical/spec/channel/tt/record.txt 1.2 doc/record_typical.png
+
+# threshold and switch figures behind the level table
+devices:
+	signoff sim $(CONFIG) devices --corner ss_cold --out build/devices/ss_cold
+	signoff sim $(CONFIG) devices --corner tt --out build/devices/tt
+	signoff sim $(CONFIG) devices --corner ff_hot --out build/devices/ff_hot
+
+# measurement script tests
+unit: venv
+	$(VPY) -m pytest -q tests
+
+# every configuration in signoff/, then the open items
+signoff: rtl venv
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  PATH=$(abspath $(VENV))/bin:$$PATH signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+test: unit signoff
+
+clean:
+	rm -rf build

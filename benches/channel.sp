@@ -1,0 +1,152 @@
+hansamp whole channel, one pulse sampled, held and read out
+
+.include circuits/hansamp_channel.sp
+
+.param tpulse=44.3n
+
+.param ncycles=85
+
+* supply and bias currents
+vsup vdd 0 {vdd}
+itia vdd ib_tia 100u
+isf vdd ib_sf 50u
+icmp vdd ib_cmp 50u
+iread vdd ib_read 20u
+
+* sensor, 2 pF, one 0.3 mA pulse leaving in: 1 ns rise, 3 ns decay
+csensor in 0 2p
+isensor in 0 pwl(0 0 {tpulse} 0 {tpulse+1n} 0.3m {tpulse+2n} 0.215m {tpulse+3n} 0.154m
++ {tpulse+5n} 0.079m {tpulse+8n} 0.029m {tpulse+12n} 0.0077m {tpulse+20n} 0)
+
+* threshold 30 mV above the baseline of tia_out, through a 1 kOhm source
+* The baseline is tia_out filtered over 1 us, so the co-simulated controller
+* needs no separate operating point, which would use up its one Icarus run.
+bbase base 0 v=v(xch.tia_out)
+rbase base baseline 1meg
+cbase baseline 0 1p
+bvth vth_source 0 v=v(baseline)+0.03
+rvth vth_source vth 1k
+cvth vth 0 1p
+
+* 1 GHz complementary clock, 30 ps edges, stopped at tclock_stop
+vckp ck_p_source 0 pulse(0 {vdd} 0.485n 30p 30p 470p 1n {ncycles})
+vckn ck_n_source 0 pulse({vdd} 0 0.485n 30p 30p 470p 1n {ncycles})
+rckp ck_p_source ck_p 50
+rckn ck_n_source ck_n 50
+
+* channel
+xch in vth ck_p ck_n run ring_reset trig out ib_tia ib_sf ib_cmp ib_read vdd 0
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
++ rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15 rsel16 rsel17 rsel18 rsel19 rsel20 rsel21 rsel22 rsel23 rsel24 rsel25 rsel26 rsel27 rsel28 rsel29 rsel30 rsel31
++ hansamp_channel
+cadc out 0 2p
+
+* controller clocks and static inputs in the event domain
+vcntl cntl 0 0.5
+aclk cntl clk osc250
+arclk cntl rclk osc8
+.model osc250 d_osc(cntl_array=[0 1] freq_array=[250e6 250e6] duty_cycle=0.5 init_phase=0
++ rise_delay=1e-12 fall_delay=1e-12)
+.model osc8 d_osc(cntl_array=[0 1] freq_array=[8e6 8e6] duty_cycle=0.5 init_phase=0
++ rise_delay=1e-12 fall_delay=1e-12)
+vrst rst_source 0 pwl(0 0 2n 0 2.1n {vdd})
+varm arm_source 0 pwl(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0)
+vlow low 0 0
+aabr [rst_source arm_source trig low] [rst_n arm trig_d zero] adc_logic
+aqbr [q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31] [qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7 qd8 qd9 qd10 qd11 qd12 qd13 qd14 qd15 qd16 qd17 qd18 qd19 qd20 qd21 qd22 qd23 qd24 qd25 qd26 qd27 qd28 qd29 qd30 qd31] adc_logic
+.model adc_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+
+actrl [clk rst_n arm rclk trig_d zero zero zero zero zero zero zero zero
++ qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7 qd8 qd9 qd10 qd11 qd12 qd13 qd14 qd15 qd16 qd17 qd18 qd19 qd20 qd21 qd22 qd23 qd24 qd25 qd26 qd27 qd28 qd29 qd30 qd31]
++ [run_d ring_reset_d valid_d busy_d sp0 sp1 sp2 sp3 sp4 ri0 ri1 ri2 ri3 ri4
++ rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15 rd16 rd17 rd18 rd19 rd20 rd21 rd22 rd23 rd24 rd25 rd26 rd27 rd28 rd29 rd30 rd31]
++ controller
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hansamp_ctrl.vvp"] delay=100p
+
+* controller outputs: bridges with 100 ps edges, then kit buffers
+aobr [run_d ring_reset_d valid_d rclk] [run_b ring_reset_b valid rclk_a] dac_logic
+arbr [rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15 rd16 rd17 rd18 rd19 rd20 rd21 rd22 rd23 rd24 rd25 rd26 rd27 rd28 rd29 rd30 rd31] [rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 rb9 rb10 rb11 rb12 rb13 rb14 rb15 rb16 rb17 rb18 rb19 rb20 rb21 rb22 rb23 rb24 rb25 rb26 rb27 rb28 rb29 rb30 rb31] dac_logic
+.model dac_logic dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+xbrun run run_b vdd 0 sg13g2_buf_1
+xbrst ring_reset ring_reset_b vdd 0 sg13g2_buf_1
+xbr0 rsel0 rb0 vdd 0 sg13g2_buf_1
+xbr1 rsel1 rb1 vdd 0 sg13g2_buf_1
+xbr2 rsel2 rb2 vdd 0 sg13g2_buf_1
+xbr3 rsel3 rb3 vdd 0 sg13g2_buf_1
+xbr4 rsel4 rb4 vdd 0 sg13g2_buf_1
+xbr5 rsel5 rb5 vdd 0 sg13g2_buf_1
+xbr6 rsel6 rb6 vdd 0 sg13g2_buf_1
+xbr7 rsel7 rb7 vdd 0 sg13g2_buf_1
+xbr8 rsel8 rb8 vdd 0 sg13g2_buf_1
+xbr9 rsel9 rb9 vdd 0 sg13g2_buf_1
+xbr10 rsel10 rb10 vdd 0 sg13g2_buf_1
+xbr11 rsel11 rb11 vdd 0 sg13g2_buf_1
+xbr12 rsel12 rb12 vdd 0 sg13g2_buf_1
+xbr13 rsel13 rb13 vdd 0 sg13g2_buf_1
+xbr14 rsel14 rb14 vdd 0 sg13g2_buf_1
+xbr15 rsel15 rb15 vdd 0 sg13g2_buf_1
+xbr16 rsel16 rb16 vdd 0 sg13g2_buf_1
+xbr17 rsel17 rb17 vdd 0 sg13g2_buf_1
+xbr18 rsel18 rb18 vdd 0 sg13g2_buf_1
+xbr19 rsel19 rb19 vdd 0 sg13g2_buf_1
+xbr20 rsel20 rb20 vdd 0 sg13g2_buf_1
+xbr21 rsel21 rb21 vdd 0 sg13g2_buf_1
+xbr22 rsel22 rb22 vdd 0 sg13g2_buf_1
+xbr23 rsel23 rb23 vdd 0 sg13g2_buf_1
+xbr24 rsel24 rb24 vdd 0 sg13g2_buf_1
+xbr25 rsel25 rb25 vdd 0 sg13g2_buf_1
+xbr26 rsel26 rb26 vdd 0 sg13g2_buf_1
+xbr27 rsel27 rb27 vdd 0 sg13g2_buf_1
+xbr28 rsel28 rb28 vdd 0 sg13g2_buf_1
+xbr29 rsel29 rb29 vdd 0 sg13g2_buf_1
+xbr30 rsel30 rb30 vdd 0 sg13g2_buf_1
+xbr31 rsel31 rb31 vdd 0 sg13g2_buf_1
+rvalid valid 0 1meg
+rrclk rclk_a 0 1meg
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+* save only what the record error needs
+save v(out) v(rclk_a) v(valid) v(xch.tia_out) v(vth) v(xch.trk) v(xch.hold_b) v(vdd)
+let k = 0
+while k < 32
+  save v(xch.xa.x{$&k}.track) v(xch.xa.x{$&k}.held) v(rsel{$&k})
+  let k = k + 1
+end
+
+tran 20p 4.25u
+let k = 0
+while k < 32
+  let track{$&k} = v(xch.xa.x{$&k}.track)
+  let held{$&k} = v(xch.xa.x{$&k}.held)
+  let rsel{$&k} = v(rsel{$&k})
+  let k = k + 1
+end
+let out = v(out)
+let rclk = v(rclk_a)
+let valid = v(valid)
+let tia_out = v(xch.tia_out)
+let vth = v(vth)
+let trk = v(xch.trk)
+wrdata record.txt out rclk valid tia_out vth trk track0 track1 track2 track3 track4 track5 track6 track7
++ track8 track9 track10 track11 track12 track13 track14 track15 track16 track17 track18 track19 track20
++ track21 track22 track23 track24 track25 track26 track27 track28 track29 track30 track31
++ held0 held1 held2 held3 held4 held5 held6 held7 held8 held9 held10 held11 held12 held13 held14 held15
++ held16 held17 held18 held19 held20 held21 held22 held23 held24 held25 held26 held27 held28 held29 held30 held31
++ rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15
++ rsel16 rsel17 rsel18 rsel19 rsel20 rsel21 rsel22 rsel23 rsel24 rsel25 rsel26 rsel27 rsel28 rsel29 rsel30 rsel31
+
+* hold, and the clock must run 20 ns past it
+let half = v(vdd)[0] / 2
+meas tran hold_time when v(xch.hold_b)=half fall=last
+let margin = 85n - hold_time
+if margin < 20n
+  echo "error: the clock stopped less than 20 ns after hold"
+  quit 1
+end
+let hold_ns = hold_time * 1e9
+print hold_ns
+.endc
+.end
