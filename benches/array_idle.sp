@@ -26,7 +26,7 @@ xa trk hold_b out ib_read vdd 0
 cadc out 0 2p
 
 .control
-save v(out) v(vdd)
+save v(out)
 tran 1n 101.8u 0 5n
 
 * reads 190 ns after selection
@@ -34,10 +34,12 @@ meas tran read_first find v(out) at=290n
 meas tran read_short find v(out) at=1.51u
 meas tran read_long find v(out) at=101.71u
 
-* line back at vdd one read-clock period after the last deselection
+* line back at its idle level one read-clock period after the last deselection
+* The idle level is taken 100 us into the long idle spacing, where the line has long settled.
+meas tran idle_level find v(out) at=101.4u
 meas tran line_after find v(out) at=1.645u
 let idle_shift_mv = 1e3 * abs(read_long - read_short)
-let line_recovery_mv = 1e3 * (v(vdd)[0] - line_after)
+let line_recovery_mv = 1e3 * abs(line_after - idle_level)
 let read_short_mv = 1e3 * read_short
 print read_short_mv
 print idle_shift_mv

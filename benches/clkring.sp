@@ -52,7 +52,7 @@ xa trk hold_b out ib_read vdd 0
 .nodeset v(xring.xm14.x)=0 v(xring.xs14.x)=0
 .nodeset v(xring.xm15.x)=0 v(xring.xs15.x)=0
 .nodeset v(xclk.xsn1.x)=0 v(xclk.xsn2.x)=0 v(xclk.xsn3.x)=0
-.nodeset v(xclk.xsp1.x)=0 v(xclk.xsp2.x)=0 v(xclk.xsp3.x)=0 v(xclk.xr)=0
+.nodeset v(xclk.xsp1.x)=0 v(xclk.xsp2.x)=0 v(xclk.xsp3.x)=0 v(xclk.xr1)=0 v(xclk.xr2)=0
 
 * Loosen reltol to 1e-3 to halve the run time; the instants move by well under 1 ps.
 .options reltol=1e-3

@@ -40,16 +40,71 @@ x29 trk q29 hold_b rsel29 out vdd vss hansamp_cell
 x30 trk q30 hold_b rsel30 out vdd vss hansamp_cell
 x31 trk q31 hold_b rsel31 out vdd vss hansamp_cell
 
-* line source, weak inversion so that it keeps 0.15 V to vdd
-* ib_read enters a diode; the PMOS pair mirrors 1:1 onto the line
+* line source
+* ib_read enters a diode, and the PMOS pair mirrors it 1:1 onto the line
 xbn ib_read ib_read vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbm pbias ib_read vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbp pbias pbias vdd vdd sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xls out pbias vdd vdd sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* W/L of 40 in 10 um fingers keeps the line source saturated to within 0.15 V of vdd at ss_cold
+* The kit model reads single fingers of 20 um about 13% low, so no finger is wider than 10 um.
+xbp pbias pbias vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+xls out pbias vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+
+* any-select detector, wired NOR of the 32 selects
+* The pull-up is a 1 uA copy of the line source, so the node draws current only during readout
+* and its slow rise filters the gap between two consecutive selects.
+xsel0 none rsel0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel1 none rsel1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel2 none rsel2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel3 none rsel3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel4 none rsel4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel5 none rsel5 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel6 none rsel6 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel7 none rsel7 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel8 none rsel8 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel9 none rsel9 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel10 none rsel10 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel11 none rsel11 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel12 none rsel12 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel13 none rsel13 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel14 none rsel14 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel15 none rsel15 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel16 none rsel16 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel17 none rsel17 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel18 none rsel18 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel19 none rsel19 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel20 none rsel20 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel21 none rsel21 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel22 none rsel22 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel23 none rsel23 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel24 none rsel24 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel25 none rsel25 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel26 none rsel26 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel27 none rsel27 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel28 none rsel28 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel29 none rsel29 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel30 none rsel30 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsel31 none rsel31 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnone none pbias vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* restore the edges
+xan any none vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xap any none vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xin idle any vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xip idle any vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* idle line reference, a follower with its gate on vss, on whenever no cell is selected
+* Twice the cell follower width puts the idle line just below the read of an empty cell. Every
+* unselected follower then sits at or below threshold, where its gate capacitance is nearly flat
+* and its gate tunnelling small, and every read starts from the same level.
+xref out vss ref_drain out sg13_lv_pmos w=20u l=0.3u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xrefr ref_drain idle vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * wire estimates, 32 cells at 6 um pitch, 0.2 fF/um
 cw_trk trk vss 40f
 cw_hold hold_b vss 40f
 cw_out out vss 40f
+cw_none none vss 40f
+* well estimate, n-wells of 32 followers and the reference on the line, about 8 fF each
+cw_well out vss 260f
 
 .ends hansamp_array

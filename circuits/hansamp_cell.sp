@@ -18,14 +18,21 @@ xsn trk track held vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6
 * PMOS of equal width mostly cancels the NMOS channel charge
 xsp trk track_b held vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* hold capacitor, 10 um square of cmim, about 150 fF
-xc held vss cap_cmim w=10u l=10u
+* hold capacitor
+* 9.8 um square, about 145 fF, so that with the follower gate the held node stays near 160 fF
+xc held vss cap_cmim w=9.8u l=9.8u
 
 * PMOS follower onto the line, body on its own source well
-* 2 um by 0.3 um keeps its gate near 10 fF against the 150 fF hold node
-xf line held drain line sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* W/L of 33 gives a Vsg of 0.54 V at 20 uA at ss_cold, so the top read stays 0.15 V below vdd
+* Unselected, it sits below threshold on the idle line, where its 15 fF gate is nearly flat.
+xf line held drain line sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * read switch in the follower drain
 xr drain rsel vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* drain tie to the line while unselected
+* Keep the unselected drain on the line, because a floating drain couples into the held
+* node through the gate overlap and would make the read depend on the time since the last one.
+xe drain rsel line line sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .ends hansamp_cell
