@@ -44,7 +44,7 @@ cadc out 0 2p
 * controller clocks and static inputs in the event domain
 vcntl cntl 0 0.5
 aclk cntl clk osc250
-arclk cntl rclk osc8
+arclk cntl read_clock osc8
 .model osc250 d_osc(cntl_array=[0 1] freq_array=[250e6 250e6] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-12 fall_delay=1e-12)
 .model osc8 d_osc(cntl_array=[0 1] freq_array=[8e6 8e6] duty_cycle=0.5 init_phase=0
@@ -56,7 +56,7 @@ aabr [rst_source arm_source trig low] [rst_n arm trig_d zero] adc_logic
 aqbr [q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31] [qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7 qd8 qd9 qd10 qd11 qd12 qd13 qd14 qd15 qd16 qd17 qd18 qd19 qd20 qd21 qd22 qd23 qd24 qd25 qd26 qd27 qd28 qd29 qd30 qd31] adc_logic
 .model adc_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 
-actrl [clk rst_n arm rclk trig_d zero zero zero zero zero zero zero zero
+actrl [clk rst_n arm read_clock trig_d zero zero zero zero zero zero zero zero
 + qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7 qd8 qd9 qd10 qd11 qd12 qd13 qd14 qd15 qd16 qd17 qd18 qd19 qd20 qd21 qd22 qd23 qd24 qd25 qd26 qd27 qd28 qd29 qd30 qd31]
 + [run_d ring_reset_d valid_d busy_d sp0 sp1 sp2 sp3 sp4 ri0 ri1 ri2 ri3 ri4
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15 rd16 rd17 rd18 rd19 rd20 rd21 rd22 rd23 rd24 rd25 rd26 rd27 rd28 rd29 rd30 rd31]
@@ -64,7 +64,7 @@ actrl [clk rst_n arm rclk trig_d zero zero zero zero zero zero zero zero
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hansamp_ctrl.vvp"] delay=100p
 
 * controller outputs: bridges with 100 ps edges, then kit buffers
-aobr [run_d ring_reset_d valid_d rclk] [run_b ring_reset_b valid rclk_a] dac_logic
+aobr [run_d ring_reset_d valid_d read_clock] [run_b ring_reset_b valid rclk_a] dac_logic
 arbr [rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15 rd16 rd17 rd18 rd19 rd20 rd21 rd22 rd23 rd24 rd25 rd26 rd27 rd28 rd29 rd30 rd31] [rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 rb9 rb10 rb11 rb12 rb13 rb14 rb15 rb16 rb17 rb18 rb19 rb20 rb21 rb22 rb23 rb24 rb25 rb26 rb27 rb28 rb29 rb30 rb31] dac_logic
 .model dac_logic dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 xbrun run run_b vdd 0 sg13g2_buf_1
@@ -116,7 +116,7 @@ while k < 32
   let k = k + 1
 end
 
-tran 20p 4.25u
+tran 50p 4.25u 0 20n
 let k = 0
 while k < 32
   let track{$&k} = v(xch.xa.x{$&k}.track)

@@ -12,7 +12,8 @@ rckp ckp_src ck_p 100
 rckn ckn_src ck_n 100
 
 * controller outputs through kit buffers
-* run falls 150 ps after a ck_p rising edge, inside the phase 1 synchroniser window at every corner
+* Run falls 150 ps after a ck_p rising edge, while the first en2 latch is open, so hold replaces a
+* phase 2 edge at every corner. ring_reset pulses at the start and again while stopped.
 vrun run_src 0 pwl(0 0 6n 0 6.1n {vdd} 23.58n {vdd} 23.68n 0)
 vrst rst_src 0 pwl(0 {vdd} 4n {vdd} 4.1n 0 30n 0 30.1n {vdd} 31n {vdd} 31.1n 0)
 xbrun run run_src vdd 0 sg13g2_buf_1
@@ -54,7 +55,8 @@ xa trk hold_b out ib_read vdd 0
 .nodeset v(xclk.xsn1.x)=0 v(xclk.xsn2.x)=0 v(xclk.xsn3.x)=0
 .nodeset v(xclk.xsp1.x)=0 v(xclk.xsp2.x)=0 v(xclk.xsp3.x)=0 v(xclk.xr1)=0 v(xclk.xr2)=0
 
-* Loosen reltol to 1e-3 to halve the run time; the instants move by well under 1 ps.
+* Loosen reltol to 1e-3 to halve the run time. Without mismatch the running instants then
+* scatter by 0.3 to 0.7 ps rms, which sets the resolution of the grid figures.
 .options reltol=1e-3
 
 .control
@@ -78,7 +80,7 @@ let tstop = tholdb + 1n
 let tlate = 29.9n
 let treset = 32.5n
 
-* take each cell's first turn-off after tfrom: 31 running instants and the hold-timed one
+* take each cell's first turn-off after tfrom, 31 running instants and the hold-timed one
 let t = vector(32)
 let i = 0
 foreach node xa.x0.track xa.x1.track xa.x2.track xa.x3.track xa.x4.track xa.x5.track xa.x6.track xa.x7.track xa.x8.track xa.x9.track xa.x10.track xa.x11.track xa.x12.track xa.x13.track xa.x14.track xa.x15.track xa.x16.track xa.x17.track xa.x18.track xa.x19.track xa.x20.track xa.x21.track xa.x22.track xa.x23.track xa.x24.track xa.x25.track xa.x26.track xa.x27.track xa.x28.track xa.x29.track xa.x30.track xa.x31.track
@@ -100,26 +102,22 @@ let fit = (mean(r * (1 - older)) * 32) / nrun
 let hold_error_ps = ((mean(r * older) * 32) / (mean(older) * 32) - fit) / 1p
 
 * read every strobe after the stop, late in the stop and after reset
+let nt = length(time)
+let atstop = floor(nt - mean(time ge tstop) * nt + 0.5)
+let atreset = floor(nt - mean(time ge treset) * nt + 0.5)
+let late = (time ge tstop) * (time le tlate)
 let qstop = vector(32)
 let qswing = vector(32)
 let qreset = vector(32)
 let i = 0
 foreach node q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
-  let qa = 0
-  let qhi = 0
-  let qlo = 0
-  let qr = 0
-  meas tran qa find v($node) at=tstop
-  meas tran qhi max v($node) from=tstop to=tlate
-  meas tran qlo min v($node) from=tstop to=tlate
-  meas tran qr find v($node) at=treset
-  let qstop[i] = qa gt half
-  let qswing[i] = qhi - qlo
-  let qreset[i] = qr gt half
+  let qstop[i] = v($node)[atstop] gt half
+  let qswing[i] = vecmax(v($node) * late) - vecmin(v($node) * late + 10 * (1 - late))
+  let qreset[i] = v($node)[atreset] gt half
   let i = i + 1
 end
 
-* two adjacent strobes high and no edge while the clock keeps running
+* check for two adjacent strobes high and no edge while the clock keeps running
 let adjacent = 0
 let i = 0
 while i lt 32
@@ -144,10 +142,10 @@ while i lt 32
   let i = i + 1
 end
 
-* reset sets both latches of flip-flop 0 and clears the rest
+* check that reset sets both latches of flip-flop 0 and clears the rest
 let reset_ok = qreset[0] * qreset[1] * (abs(mean(qreset) * 32 - 2) lt 0.5)
 
-* supply currents over four running turns
+* average the supply currents over one running turn
 let iclk = 0
 let iring = 0
 meas tran iclk avg i(vclk) from=7n to=23n

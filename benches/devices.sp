@@ -54,11 +54,13 @@ voff_u offu 0 {vtop}
 xsofl_n offln 0 offu 0 sg13_lv_nmos w={wsw} l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsofl_p offlp vddn offu vddn sg13_lv_pmos w={wsw} l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* cell follower gate with the idle line at vdd, gate at each end of the range
-vfg_l fgl 0 {vbot}
-vfg_h fgh 0 {vtop}
-xfl vddn fgl vddn vddn sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xfh vddn fgh vddn vddn sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* cell follower gate current, 10 um by 0.3 um, gate at the bottom of the range
+* source and well at vdd (a line idling at vdd) and at 0.45 V (the reference follower's level)
+vfg_v fgv 0 {vbot}
+vfg_i fgi 0 {vbot}
+vidle idle 0 0.45
+xfv vddn fgv vddn vddn sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xfi idle fgi idle idle sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 .control
 set wr_singlescale
@@ -71,9 +73,9 @@ let ioff_top_n = i(voff_hn)
 let ioff_top_p = i(voff_hp)
 let ioff_bottom_n = i(voff_ln)
 let ioff_bottom_p = i(voff_lp)
-let igate_bottom = i(vfg_l)
-let igate_top = i(vfg_h)
-print igate_bottom igate_top
+let igate_line_vdd = i(vfg_v)
+let igate_line_idle = i(vfg_i)
+print igate_line_vdd igate_line_idle
 print ron
 print ioff_top_n ioff_top_p ioff_bottom_n ioff_bottom_p
 

@@ -41,7 +41,7 @@ xload trig_b trig vdrv 0 sg13g2_inv_1
 
 .control
 save i(vsup) v(q0) v(vdd)
-tran 10p 60n 0 20p
+tran 10p 60n 0 0.5n
 
 * the ring must be turning
 let half = v(vdd)[0] / 2

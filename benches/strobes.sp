@@ -1,6 +1,7 @@
 hansamp sampling instants against the 500 ps grid
 
-* Loosen reltol to 1e-3 to halve the run time; the instants move by well under 1 ps.
+* Loosen reltol to 1e-3 to halve the run time. Without mismatch the running instants then
+* scatter by 0.3 to 0.7 ps rms, which sets the resolution of the grid figures.
 .options reltol=1e-3
 
 vsup vdd 0 {vdd}
@@ -13,7 +14,7 @@ rckn ckn_src ck_n 100
 
 * controller outputs through kit buffers
 * Run falls 150 ps after a ck_p rising edge at 18.5 ns, so hold replaces a phase 2 edge, and 150 ps
-* after a ck_n rising edge at 23 ns, so hold replaces a phase 1 edge.
+* after a ck_n rising edge at 23 ns, so hold replaces a phase 1 edge. Sampling resumes between.
 vrun run_src 0 pwl(0 0 1n 0 1.1n {vdd} 18.6n {vdd} 18.7n 0 20.6n 0 20.7n {vdd} 23.1n {vdd} 23.2n 0)
 vrst rst_src 0 pwl(0 {vdd} 0.8n {vdd} 0.9n 0)
 xbrun run run_src vdd 0 sg13g2_buf_1
@@ -59,7 +60,7 @@ xa trk hold_b out ib_read vdd 0
 save v(vdd) v(hold_b)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
 + v(xa.x0.track) v(xa.x1.track) v(xa.x2.track) v(xa.x3.track) v(xa.x4.track) v(xa.x5.track) v(xa.x6.track) v(xa.x7.track) v(xa.x8.track) v(xa.x9.track) v(xa.x10.track) v(xa.x11.track) v(xa.x12.track) v(xa.x13.track) v(xa.x14.track) v(xa.x15.track) v(xa.x16.track) v(xa.x17.track) v(xa.x18.track) v(xa.x19.track) v(xa.x20.track) v(xa.x21.track) v(xa.x22.track) v(xa.x23.track) v(xa.x24.track) v(xa.x25.track) v(xa.x26.track) v(xa.x27.track) v(xa.x28.track) v(xa.x29.track) v(xa.x30.track) v(xa.x31.track)
-tran 50p 25.5n
+tran 50p 26n
 
 let half = v(vdd)[0] / 2
 let grid = 500p
@@ -94,38 +95,40 @@ end
 if thold2 eq 0
   let ok = 0
 end
-let tcheck1 = thold1 + 1n
-let tcheck2 = thold2 + 1n
+let tcheck1 = thold1 + 400p
+let tcheck2 = thold2 + 400p
 
-* take every cell's turn-off at each hold, and the strobes that stay high
+
+* take every cell's last turn-off up to each hold, which for the older cell is the hold-timed one
 let th1 = vector(32)
 let th2 = vector(32)
+let to1 = thold1 + 300p
+let to2 = thold2 + 300p
 let i = 0
 foreach node xa.x0.track xa.x1.track xa.x2.track xa.x3.track xa.x4.track xa.x5.track xa.x6.track xa.x7.track xa.x8.track xa.x9.track xa.x10.track xa.x11.track xa.x12.track xa.x13.track xa.x14.track xa.x15.track xa.x16.track xa.x17.track xa.x18.track xa.x19.track xa.x20.track xa.x21.track xa.x22.track xa.x23.track xa.x24.track xa.x25.track xa.x26.track xa.x27.track xa.x28.track xa.x29.track xa.x30.track xa.x31.track
   let tk = 0
-  let from1 = thold1 - 100p
-  meas tran tk when v($node)=half fall=1 from=from1
+  meas tran tk when v($node)=half fall=last from=3.3n to=to1
   let th1[i] = tk
   let tk = 0
-  let from2 = thold2 - 100p
-  meas tran tk when v($node)=half fall=1 from=from2
+  meas tran tk when v($node)=half fall=last from=3.3n to=to2
   let th2[i] = tk
   let i = i + 1
 end
-let q1 = vector(32)
-let q2 = vector(32)
+
+* read the strobes just after each stop
+let nt = length(time)
+let at1 = floor(nt - mean(time ge tcheck1) * nt + 0.5)
+let at2 = floor(nt - mean(time ge tcheck2) * nt + 0.5)
+let high1 = vector(32)
+let high2 = vector(32)
 let i = 0
 foreach node q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
-  let qa = 0
-  meas tran qa find v($node) at=tcheck1
-  let q1[i] = qa gt half
-  let qa = 0
-  meas tran qa find v($node) at=tcheck2
-  let q2[i] = qa gt half
+  let high1[i] = v($node)[at1] gt half
+  let high2[i] = v($node)[at2] gt half
   let i = i + 1
 end
 
-* the newer high strobe is the stop position, the older one's cell samples at hold
+* pick the stop position, the newer of the two high strobes; the older one's cell samples at hold
 let newer1 = -1
 let newer2 = -1
 let i = 0
@@ -134,10 +137,10 @@ while i lt 32
   if j lt 0
     let j = 31
   end
-  if q1[i] * q1[j] gt 0
+  if high1[i] * high1[j] gt 0
     let newer1 = i
   end
-  if q2[i] * q2[j] gt 0
+  if high2[i] * high2[j] gt 0
     let newer2 = i
   end
   let i = i + 1
@@ -159,7 +162,7 @@ if older2 lt 0
   let older2 = 31
 end
 
-* each record: the running instants of 30 cells and the hold-timed one, the newer cell left out
+* form each record from 30 running instants and the hold-timed one, leaving out the newer cell
 * The running instants repeat every ring turn, so both records take them from the running turn.
 let rec1 = r
 let rec1[older1] = th1[older1] - grid * floor((th1[older1] - tref) / grid + 0.5)
@@ -174,6 +177,7 @@ let keep2[newer2] = 0
 let fit2 = mean(rec2 * keep2) * 32 / 31
 let grid_stop2_ps = sqrt(mean(keep2 * (rec2 - fit2) ^ 2) * 32 / 31) / 1p
 
+* report the worst of the three
 let grid_rms_ps = grid_run_ps
 if grid_stop1_ps gt grid_rms_ps
   let grid_rms_ps = grid_stop1_ps

@@ -13,7 +13,7 @@ xip track track_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u p
 
 * sampling switch
 * 3 um NMOS: 2.7 kOhm at ss_cold, 0.41 V, a 390 MHz pole on 150 fF
-* ff_hot off-current of the pair about 35 pA, 1.1 mV over 4.2 us
+* off, the pair leaks up to 66 pA at ff_hot, 2 mV over 4.2 us
 xsn trk track held vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * PMOS of equal width mostly cancels the NMOS channel charge
 xsp trk track_b held vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u

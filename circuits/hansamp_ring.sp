@@ -3,23 +3,23 @@
 * static latch, transparent while clk is high
 .subckt hansamp_ring_latch d q clk clk_b clr set_b vdd vss
 
-* input gate; its NMOS clears x on the sampling edge
+* input gate, 1 um so that x clears in about 30 ps at tt; its NMOS sets the sampling edge
 xtn d clk x vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtp d clk_b x vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* output, two stages so that q is true
+* two output stages so that q is true; the second drives the strobe wire and one cell gate
 xan xb x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xap xb x vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xon q xb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xop q xb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* keeper, off while clk is high
+* keeper, off while clk is high, narrow so that reset overrides it
 xkp1 kp xb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xkp2 x clk kp vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xkn2 x clk_b kn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xkn1 kn xb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* reset on x, both kinds in every latch for equal load on x
+* reset on x; every latch carries both devices so that all x nodes see the same load
 xrn x clr vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrp x set_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -29,13 +29,13 @@ xrp x set_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
 + vdd vss
 
-* reset buffer
+* reset buffer for 30 clearing and 2 setting devices
 xbn1 rst_b ring_reset vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbp1 rst_b ring_reset vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbn2 rst rst_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbp2 rst rst_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* flip-flop 0 is set by reset, every other one cleared
+* masters on ph1, slaves on ph2; reset sets flip-flop 0 and clears the rest
 xm0 q31 q0 ph1 ph1_b vss rst_b vdd vss hansamp_ring_latch
 xs0 q0 q1 ph2 ph2_b vss rst_b vdd vss hansamp_ring_latch
 xm1 q1 q2 ph1 ph1_b rst vdd vdd vss hansamp_ring_latch
@@ -69,7 +69,7 @@ xs14 q28 q29 ph2 ph2_b rst vdd vdd vss hansamp_ring_latch
 xm15 q29 q30 ph1 ph1_b rst vdd vdd vss hansamp_ring_latch
 xs15 q30 q31 ph2 ph2_b rst vdd vdd vss hansamp_ring_latch
 
-* wire estimates: phase spines along 32 latches at 6 um, strobes at 60 um each
+* wire estimates: phase spines along 32 latches at 6 um pitch, strobes of 60 um each
 cw_ph1 ph1 vss 40f
 cw_ph1_b ph1_b vss 40f
 cw_ph2 ph2 vss 40f

@@ -36,3 +36,76 @@ Readout run time
    A 50 ps step limit held through the 4.2 us readout gave about 85,000
    timepoints. The limit was removed; the clock edges still set the step
    while sampling.
+
+TIA
+---
+
+RC filter on the load gate
+   A 20 kOhm, 2 pF filter between the PMOS diode and the load gate let the
+   load's Cgd drag the gate with tia_out: -15 degrees of loop phase at
+   1 MHz and a slow pole-zero pair. The gate is now tied to the diode with a
+   2 pF bypass to vdd, and ib_tia rose to 100 uA so that the mirror ratio is
+   15.
+
+Bandwidth at ss_hot
+   176 to 179 MHz at full scale, with M1 at 140 um by 0.75 um (low gm/Id)
+   and trk reaching 0.43 V, which left the switch little overdrive. M1 at
+   200 um by 0.5 um lowers the input by 45 mV, and Cf fell from 250 to 55 fF:
+   265 MHz.
+
+Follower INL
+   0.84 to 0.97% with the sink at W/L 400, in triode at trk 0.09 to 0.12 V;
+   a 2 um channel made it worse. The sink is now 800 um by 0.5 um
+   (W/L 1600): 0.28 to 0.40%.
+
+Trigger
+-------
+
+NMOS input pair
+   At ss_cold and a Vgs near 0.4 V an NMOS pair gives only 1.5 uA/um at the
+   rest level. Both inputs now pass matched NMOS followers onto a PMOS pair.
+
+Slow latch
+   A cross-coupled NMOS latch with a PMOS-mirror converter took 0.45 ns at
+   ss_hot with a 50 mV input. It was replaced by a mirror stage with
+   output-steered hysteresis.
+
+Offset from a skewed inverter
+   An inverter sized to switch low on the mirror output put -9 mV of offset
+   at the input, so the comparator fired before the threshold and the delay
+   read short. A matched copy stage now drives the output inverter; the
+   offset is -0.3 to +1.1 mV without mismatch.
+
+Follower settling
+   With 20 uA followers the case from rest to 150 mV above it took 175 ps
+   to settle its last 10 mV. They now run at 50 uA.
+
+Array
+-----
+
+Readout compression at ss_cold
+   INL was 7.3% at ss_cold (0.18% at tt). The 2 um by 0.3 um cell follower
+   needed 0.66 V of Vsg at 20 uA, so the top read ran into the line source
+   near vdd. The follower is now 10 um by 0.3 um (0.54 V at ss_cold): 0.49%.
+
+Droop from follower gate current
+   Droop was 8.7 mV at ff_hot. The line idled at vdd, and the follower's gate
+   at the bottom of the range drew 221 pA by tunnelling, three times the
+   switch's leakage. A reference follower with its gate on vss now holds the
+   idle line near 0.4 V, selected by a NOR of the 32 read selects: 2.7 mV.
+
+Line settling from idle
+   With a 60 um reference follower the unselected followers, wells and
+   reference added about 1 pF to the 2 pF line, and a read from idle to the
+   top settled 3 mV short at 110 ns (0.88% INL at ss_cold). A 20 um
+   reference raised the idle level and cut its load: 0.49%.
+
+Line source out of saturation
+   The 20 um by 1 um line source compressed the top read; it is now 80 um by
+   2 um in 10 um fingers.
+
+Floating follower drain
+   An unselected follower's drain floated at the top of the range and coupled
+   into the held node through the gate overlap, so a read depended on the
+   time since the last one. A small PMOS ties the drain to the line while
+   the cell is not selected.

@@ -1,0 +1,125 @@
+Design notes
+============
+
+Devices
+-------
+
+The level table of the architecture was derived again from the kit's
+models before any block was sized. The figures below come from
+``benches/devices.sp`` (``make devices``), on the schematic. The threshold is
+taken at a drain current of 100 nA times W/L with 50 mV across the device
+and the source on the body.
+
+.. list-table:: Threshold against channel length (V)
+   :header-rows: 1
+
+   * - L (um)
+     - NMOS ss_cold
+     - NMOS tt
+     - NMOS ff_hot
+     - PMOS ss_cold
+     - PMOS tt
+     - PMOS ff_hot
+   * - 0.13
+     - 0.517
+     - 0.442
+     - 0.354
+     - 0.540
+     - 0.447
+     - 0.343
+   * - 0.3
+     - 0.378
+     - 0.301
+     - 0.213
+     - 0.463
+     - 0.399
+     - 0.319
+   * - 0.5
+     - 0.331
+     - 0.257
+     - 0.172
+     - 0.443
+     - 0.381
+     - 0.302
+   * - 1
+     - 0.290
+     - 0.221
+     - 0.140
+     - 0.429
+     - 0.366
+     - 0.288
+   * - 2
+     - 0.263
+     - 0.198
+     - 0.121
+     - 0.422
+     - 0.359
+     - 0.281
+   * - 5
+     - 0.235
+     - 0.176
+     - 0.104
+     - 0.418
+     - 0.355
+     - 0.277
+
+Long channels lower the NMOS threshold far more than the PMOS one, so the
+TIA's M1, its follower and sink, and the trigger's level-shifting followers
+use 0.5 um, while short PMOS devices stay where speed matters.
+
+The sampling switch was sized from the same bench. A pair of 1 um NMOS and
+1 um PMOS devices at 0.41 V conducts 8.2 kOhm at ss_cold (2.3 kOhm at tt).
+The 3 um switch therefore gives 2.7 kOhm, a 390 MHz pole on 150 fF. Off, with
+the held node at one end of the range and trk at the other, the pair carries
+12 to 22 pA per um at ff_hot, up to 66 pA for the 3 um switch, or 2 mV of
+droop over 4.2 us on 135 fF. The switch closes the droop budget on its own.
+
+The cell follower's gate does not, while the line idles at vdd. A 10 um by
+0.3 um PMOS with its gate at 0.11 V draws 1.13 nA of gate current at ff_hot
+with its source and well at vdd, and 20 pA at 0.45 V. The array therefore
+holds the idle line at a reference follower's level (0.44 V at tt), not at
+vdd.
+
+Signal levels
+-------------
+
+The levels below are read from the ``loop`` and ``linearity`` benches on the
+schematic, from rest to a 0.35 mA input.
+
+.. list-table:: Levels (V)
+   :header-rows: 1
+
+   * - Node
+     - ss_cold, 1.08 V
+     - tt, 1.2 V
+     - ff_hot, 1.32 V
+     - Headroom kept at ss_cold
+   * - TIA input
+     - 0.452
+     - 0.402
+     - 0.349
+     - held by the loop
+   * - tia_out
+     - 0.452 to 0.791
+     - 0.402 to 0.712
+     - 0.349 to 0.627
+     - 0.29 V on the PMOS load
+   * - trk
+     - 0.096 to 0.380
+     - 0.108 to 0.367
+     - 0.123 to 0.354
+     - 0.096 V on the follower sink
+   * - out, a cell selected
+     - up to 0.926
+     - 
+     - 
+     - 0.15 V on the line source
+   * - out, idle
+     - 
+     - 0.44
+     - 0.37
+     - reference follower, gate on vss
+
+The sampled range is about 0.28 V, placed low so that the NMOS switch keeps
+its overdrive at its top. Its span follows the rppd corner (0.284 V at
+ss_cold, 0.231 V at ff_hot).
