@@ -4,7 +4,7 @@ hansamp whole channel, one pulse sampled, held and read out
 
 .param tpulse=44.3n
 
-.param ncycles=85
+.param ncycles=80
 
 * supply and bias currents
 vsup vdd 0 {vdd}
@@ -28,7 +28,7 @@ bvth vth_source 0 v=v(baseline)+0.03
 rvth vth_source vth 1k
 cvth vth 0 1p
 
-* 1 GHz complementary clock, 30 ps edges, stopped at tclock_stop
+* 1 GHz complementary clock, 30 ps edges, stopped after 80 cycles
 vckp ck_p_source 0 pulse(0 {vdd} 0.485n 30p 30p 470p 1n {ncycles})
 vckn ck_n_source 0 pulse({vdd} 0 0.485n 30p 30p 470p 1n {ncycles})
 rckp ck_p_source ck_p 50
@@ -45,7 +45,9 @@ cadc out 0 2p
 vcntl cntl 0 0.5
 aclk cntl clk osc250
 arclk cntl read_clock osc8
-.model osc250 d_osc(cntl_array=[0 1] freq_array=[250e6 250e6] duty_cycle=0.5 init_phase=0
+* A 250 MHz edge falls 0.5 ns before trig at tt, so the caught trigger waits
+* almost a whole period: the longest delay to hold and the least baseline.
+.model osc250 d_osc(cntl_array=[0 1] freq_array=[250e6 250e6] duty_cycle=0.5 init_phase=81
 + rise_delay=1e-12 fall_delay=1e-12)
 .model osc8 d_osc(cntl_array=[0 1] freq_array=[8e6 8e6] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-12 fall_delay=1e-12)
@@ -141,7 +143,7 @@ wrdata record.txt out rclk valid tia_out vth trk track0 track1 track2 track3 tra
 * hold, and the clock must run 20 ns past it
 let half = v(vdd)[0] / 2
 meas tran hold_time when v(xch.hold_b)=half fall=last
-let margin = 85n - hold_time
+let margin = 80n - hold_time
 if margin < 20n
   echo "error: the clock stopped less than 20 ns after hold"
   quit 1

@@ -109,3 +109,30 @@ Floating follower drain
    into the held node through the gate overlap, so a read depended on the
    time since the last one. A small PMOS ties the drain to the line while
    the cell is not selected.
+
+Clock generator and ring
+------------------------
+
+Operating point of the latch loops
+   gmin and source stepping failed on the latch loops, and at ss_cold the
+   solution went to NaN. Every latch's internal node now has a ``.nodeset``
+   in the benches.
+
+Wide phase pulses
+   The first delay lines (0.5 and 0.25 um) made 400 ps phase pulses. At
+   ss_cold the synchroniser's enable then changed under the next phase gate,
+   and hold came 19 ps late. A three-inverter delay line and synchroniser
+   latches clocked by ck_p and ck_n fixed it.
+
+Synchroniser keeper
+   A clocked keeper left a floating stack node while the latch was
+   transparent, and the operating point failed at ss_cold. An always-on
+   keeper of 0.2 um by 1 um, weak enough to be overwritten at ss_cold,
+   replaced it.
+
+Hold against the grid across corners
+   The hold-timed instant lands 11.5 ps early at ss_cold and 6.7 ps late at
+   ff_hot (``clkring``), because a strobe's load is mostly wire while
+   hold_b's is mostly cell gates. The stopped-record grid in ``strobes``
+   includes this error; giving hold_b the strobes' mix of wire and gate load
+   is the fix still to be made.

@@ -96,7 +96,7 @@ def record_error(table, vdd):
         "record_span_mv": 1e3 * (reference.max() - reference.min()),
         "crossing_ns": 1e9 * cross[0],
         "peak_ns": 1e9 * peak,
-        "hold_ns": 1e9 * last,
+        "last_sample_ns": 1e9 * last,
         "stop_cell": newest,
     }
 

@@ -76,7 +76,7 @@ def test_clean_record_has_no_error(tmp_path):
     assert result["record_gain"] == pytest.approx(0.98, abs=1e-3)
     assert result["record_offset_mv"] == pytest.approx(550, abs=0.5)
     assert result["stop_cell"] == NEWEST
-    assert result["hold_ns"] == pytest.approx(36.0, abs=0.02)
+    assert result["last_sample_ns"] == pytest.approx(36.0, abs=0.02)
 
 
 def test_one_bad_sample_is_found(tmp_path):
