@@ -1,5 +1,8 @@
 hansamp whole channel, one pulse sampled, held and read out
 
+* reltol of 1e-3: at 1e-4 the operating point of the whole channel fails at ss_cold
+.options reltol=1e-3
+
 .include circuits/hansamp_channel.sp
 
 .param tpulse=44.3n
@@ -105,6 +108,26 @@ xbr30 rsel30 rb30 vdd 0 sg13g2_buf_1
 xbr31 rsel31 rb31 vdd 0 sg13g2_buf_1
 rvalid valid 0 1meg
 rrclk rclk_a 0 1meg
+
+* defined start for every latch: token in flip-flop 0, synchroniser and hold latches low
+.nodeset v(xch.xring.xm0.x)={vdd} v(xch.xring.xs0.x)={vdd}
+.nodeset v(xch.xring.xm1.x)=0 v(xch.xring.xs1.x)=0
+.nodeset v(xch.xring.xm2.x)=0 v(xch.xring.xs2.x)=0
+.nodeset v(xch.xring.xm3.x)=0 v(xch.xring.xs3.x)=0
+.nodeset v(xch.xring.xm4.x)=0 v(xch.xring.xs4.x)=0
+.nodeset v(xch.xring.xm5.x)=0 v(xch.xring.xs5.x)=0
+.nodeset v(xch.xring.xm6.x)=0 v(xch.xring.xs6.x)=0
+.nodeset v(xch.xring.xm7.x)=0 v(xch.xring.xs7.x)=0
+.nodeset v(xch.xring.xm8.x)=0 v(xch.xring.xs8.x)=0
+.nodeset v(xch.xring.xm9.x)=0 v(xch.xring.xs9.x)=0
+.nodeset v(xch.xring.xm10.x)=0 v(xch.xring.xs10.x)=0
+.nodeset v(xch.xring.xm11.x)=0 v(xch.xring.xs11.x)=0
+.nodeset v(xch.xring.xm12.x)=0 v(xch.xring.xs12.x)=0
+.nodeset v(xch.xring.xm13.x)=0 v(xch.xring.xs13.x)=0
+.nodeset v(xch.xring.xm14.x)=0 v(xch.xring.xs14.x)=0
+.nodeset v(xch.xring.xm15.x)=0 v(xch.xring.xs15.x)=0
+.nodeset v(xch.xclk.xsn1.x)=0 v(xch.xclk.xsn2.x)=0 v(xch.xclk.xsn3.x)=0
+.nodeset v(xch.xclk.xsp1.x)=0 v(xch.xclk.xsp2.x)=0 v(xch.xclk.xsp3.x)=0 v(xch.xclk.xr1)=0 v(xch.xclk.xr2)=0
 
 .control
 set wr_vecnames

@@ -1,5 +1,8 @@
 hansamp supply power while sampling
 
+* reltol of 1e-3: at 1e-4 the operating point of the whole channel fails at ss_cold
+.options reltol=1e-3
+
 .include circuits/hansamp_channel.sp
 
 * IP supply, and a separate one for the bench's drivers
@@ -38,6 +41,26 @@ xch in vth ck_p ck_n run ring_reset trig out ib_tia ib_sf ib_cmp ib_read vdd 0
 + hansamp_channel
 cadc out 0 2p
 xload trig_b trig vdrv 0 sg13g2_inv_1
+
+* defined start for every latch: token in flip-flop 0, synchroniser and hold latches low
+.nodeset v(xch.xring.xm0.x)={vdd} v(xch.xring.xs0.x)={vdd}
+.nodeset v(xch.xring.xm1.x)=0 v(xch.xring.xs1.x)=0
+.nodeset v(xch.xring.xm2.x)=0 v(xch.xring.xs2.x)=0
+.nodeset v(xch.xring.xm3.x)=0 v(xch.xring.xs3.x)=0
+.nodeset v(xch.xring.xm4.x)=0 v(xch.xring.xs4.x)=0
+.nodeset v(xch.xring.xm5.x)=0 v(xch.xring.xs5.x)=0
+.nodeset v(xch.xring.xm6.x)=0 v(xch.xring.xs6.x)=0
+.nodeset v(xch.xring.xm7.x)=0 v(xch.xring.xs7.x)=0
+.nodeset v(xch.xring.xm8.x)=0 v(xch.xring.xs8.x)=0
+.nodeset v(xch.xring.xm9.x)=0 v(xch.xring.xs9.x)=0
+.nodeset v(xch.xring.xm10.x)=0 v(xch.xring.xs10.x)=0
+.nodeset v(xch.xring.xm11.x)=0 v(xch.xring.xs11.x)=0
+.nodeset v(xch.xring.xm12.x)=0 v(xch.xring.xs12.x)=0
+.nodeset v(xch.xring.xm13.x)=0 v(xch.xring.xs13.x)=0
+.nodeset v(xch.xring.xm14.x)=0 v(xch.xring.xs14.x)=0
+.nodeset v(xch.xring.xm15.x)=0 v(xch.xring.xs15.x)=0
+.nodeset v(xch.xclk.xsn1.x)=0 v(xch.xclk.xsn2.x)=0 v(xch.xclk.xsn3.x)=0
+.nodeset v(xch.xclk.xsp1.x)=0 v(xch.xclk.xsp2.x)=0 v(xch.xclk.xsp3.x)=0 v(xch.xclk.xr1)=0 v(xch.xclk.xr2)=0
 
 .control
 save i(vsup) v(q0) v(vdd)

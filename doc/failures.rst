@@ -136,3 +136,19 @@ Hold against the grid across corners
    hold_b's is mostly cell gates. The stopped-record grid in ``strobes``
    includes this error; giving hold_b the strobes' mix of wire and gate load
    is the fix still to be made.
+
+Whole channel
+-------------
+
+Operating point at ss_cold
+   The whole channel's operating point failed at ss_cold (gmin and source
+   stepping, then the transient operating point, went to NaN), while every
+   block's own bench converged. With reltol at 1e-3 instead of 1e-4 it
+   converges; the channel and power benches set it, as the strobes bench
+   already did for run time.
+
+XSPICE and trtol
+   ngspice tightens trtol from 7 to 1 wherever an XSPICE device is present.
+   The channel bench then took 29,808 timepoints for 120 ns; with trtol kept
+   at 7 (``set xtrtol=7``) it took 15,389, and hold fell at the same instant
+   to 1 ps.

@@ -91,3 +91,59 @@ A cell selected at one rising read-clock edge is valid for the ADC at the
 next. The controller's valid output is high while a record sample (slots 0
 to 30) is on the line; slot 31 is the newer stop cell, which tracked for only
 0.5 ns.
+
+## Benches
+
+Every bench is a plain ngspice deck in `benches/`, fed from `{vdd}`, with
+real source impedances and edges, and each block loaded by the next stage.
+`signoff` runs them at the corners of `signoff/hansamp.limits.toml`: tt
+(1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 70 C) and ff_hot
+(1.32 V, 70 C), with resistors and capacitors at wcs for the slow corners
+and bcs for the fast one. To run one bench at one corner while you work:
+
+```
+signoff sim signoff/hansamp.toml track_ac --corner ss_hot
+```
+
+| Bench | Row | What it does |
+|---|---|---|
+| track_ac | bandwidth | AC from the sensor current to a tracking cell's capacitor, DC inputs of 0 and 0.35 mA |
+| linearity | inl | eight DC currents, each held by one cell and read on the line 110 ns after selection |
+| noise | noise | .noise of the front end at the capacitor, plus kT/C, plus the readout at the line; also checks that an rppd makes 4kTR |
+| droop | droop | a sample held at each end of the range while trk sits at the other, 4.2 us |
+| strobes | sample_timing | the 32 switch turn-off instants of a running ring, and the 31 of records stopped on ph1 and on ph2, against a 500 ps grid |
+| trigger | trigger_delay | steps through the TIA's output, thresholds 20 and 150 mV above rest |
+| power | power | supply and bias current while sampling, over two ring turns |
+| channel | function_typ, function | one 0.3 mA pulse sampled, stopped by the controller, read out at 8 MHz |
+| loop | stability | the TIA's return ratio from a two-port taken at in and tia_out |
+| devices | none | thresholds against length, switch on-resistance and off-current, follower gate current |
+| clkring | none | hold against a running clock, stop and reset of the ring |
+| array_idle | goal | one held value read after 1 us and 100 us of idle, and the line's return to its idle level |
+
+The channel bench runs the controller in ngspice's d_cosim with Icarus
+Verilog, behind bridges with 100 ps edges and kit standard-cell buffers. Its
+250 MHz and 8 MHz clocks are event-domain oscillators, and the 1 GHz source
+stops 80 cycles in, at least 20 ns after hold (the deck fails otherwise), so
+the 4.2 us readout costs few timepoints. The 250 MHz edge falls 0.5 ns before
+trig at tt, so the caught trigger waits almost a full period: the longest
+delay to hold and the least baseline ahead of the crossing. The record error
+(`scripts/record_error.py`) compares each of the 31 read-out samples with its
+own cell's capacitor 0.25 ns after the switch opened, after one fitted offset
+and gain. It gives no figure unless the record holds both the threshold
+crossing and the pulse peak, and the cells are read in the order they
+sampled.
+
+Noise is an estimate from .noise plus kT/C, because ngspice has no periodic
+noise analysis and its devices are silent in transient.
+
+## Planted fault
+
+`tests/faults/switch_pmos_gate.patch` is a deliberate test bug: the PMOS half
+of the sampling switch takes its gate from track instead of track_b. `signoff`
+plants it in a copy of the project and expects the droop row to fail.
+
+## Documents
+
+- `doc/design_notes.rst`: device figures and the level table derived from them.
+- `doc/design_review.rst`: the findings of the plan's review and what covers each.
+- `doc/failures.rst`: design failures met, with cause and fix.
