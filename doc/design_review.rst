@@ -22,10 +22,12 @@ in the README.
        0.7 V at ss_cold for a low sample, 25 to 50% INL.
      - inl, function
      - The read switch is an NMOS in the follower's drain, and every follower
-       source sits on the line, which the line source holds at vdd while no
-       cell is selected.
-     - ``linearity`` (inl) at every corner; ``channel`` (function_typ).
-       At ss_cold the line still compresses near vdd (see failures).
+       source sits on the line. While no cell is selected, a reference
+       follower with its gate on vss holds the line at a fixed idle level
+       (0.44 V at tt), not at vdd, which also cuts the followers' gate
+       current (see failures).
+     - ``linearity`` (inl) at every corner; ``channel`` (function_typ,
+       function).
    * - R2
      - A bare 1 kOhm rppd left the TIA loop 42 to 47 degrees of phase margin.
      - stability
@@ -37,8 +39,8 @@ in the README.
      - droop, bandwidth
      - The 3 um switch comes from ``devices``: 8.2 kOhm for a 1 um pair at
        ss_cold and 0.41 V, 12 to 22 pA of off-current per um at ff_hot.
-       The switch closes. The cell follower's gate current does not (see
-       failures), so droop is open.
+       The switch closes. The cell follower's gate current closed only once
+       the idle line left vdd (see failures).
      - ``devices``; ``track_ac`` (bandwidth) at every corner; ``droop`` at
        ff_hot.
    * - R4
@@ -68,7 +70,8 @@ in the README.
      - Held values depended on the time since the last readout.
      - function
      - Fixed with R1.
-     - ``array_idle``: one value read after 1 us and after 100 us of idle.
+     - ``array_idle``, the project's own row idle_shift: one value read
+       after 1 us and after 100 us of idle.
    * - R8
      - With 8 ps of random mismatch the worst of 20 samples broke 10 ps.
      - sample_timing
@@ -95,8 +98,9 @@ in the README.
      - function
      - The controller waits two read-clock edges after the last cell is
        deselected before it returns to idle.
-     - ``array_idle`` (line_recovery_mv, the line one read-clock period after
-       deselection); the sequence itself waits for the controller's bench.
+     - ``array_idle``, the project's own row line_recovery (the line against
+       its idle level one read-clock period after deselection); the sequence
+       itself waits for the controller's bench.
    * - C3
      - The grid figure left out the hold-timed sample.
      - sample_timing

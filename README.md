@@ -24,7 +24,53 @@ strobes), carried to 1.2 V sg13_lv devices. The channel runs from 1.08 to
                    +------------- hansamp_ctrl (SystemVerilog, 250 MHz) +  rclk 8 MHz
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet), from
+`signoff run signoff/hansamp.toml` as `make test` runs it in CI, on
+2026-12-19. The worst of the temperatures or mismatch samples is given at each
+corner.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| bandwidth, sensor current to cell capacitor (MHz) | at least 250 | 390.5 | 284.5 | 264.9 | 412.0 |
+| held-sample INL, 0 to 0.35 mA (%) | at most 1.0 | 0.083 | 0.489 | 0.614 | 0.071 |
+| noise per sample at 70 C, .noise plus kT/C (mV) | at most 0.6 | 0.324 | 0.287 | 0.287 | 0.352 |
+| droop over 4.2 us (mV) | at most 5 | | | | 2.68 |
+| sampling instants against a 500 ps grid, worst of 20 mismatch samples (ps rms) | at most 10 | 5.55 | 9.05 | 8.85 | 4.42 |
+| trigger delay at 10 mV overdrive (ns) | at most 1.2 | 0.734 | 0.809 | 0.896 | 0.700 |
+| supply power while sampling (mW) | at most 12 | 5.92 | | | |
+| record error, whole channel (mV) | at most 4 at tt, 8 elsewhere | 0.329 | 0.442 | 0.659 | 0.367 |
+| TIA phase margin, worst of 0 and 70 C (degrees) | at least 60 | 66.2 | 67.3 | 67.3 | 65.0 |
+| held value after 1 us against 100 us of idle (mV) | at most 1 | 0.0008 | 0.0001 | | 0.0066 |
+| line against its idle level one read period after deselection (mV) | at most 1 | 0.003 | 0.001 | | 0.011 |
+
+The model's agreement and SNDR, the controller's bench, reset test and flow,
+and the pedestal spread have no bench yet and stand in `signoff/pending`. The
+last two rows are the project's own; their figures here come from
+`signoff sim signoff/hansamp.toml array_idle` at each corner.
+
+![one record at tt](doc/record_typical.png)
+
+The plot shows one 0.3 mA pulse at tt (`make typical`, schematic): the array
+input trk and the 31 read-out samples, each referred to its capacitor
+through the fitted offset and gain.
+
+CI runs in about 25 minutes on 8 cores. The run times of one ngspice run, on
+one thread, were:
+
+| Bench | Run time per corner |
+|---|---|
+| channel | 4.0 to 5.0 min |
+| strobes | 59 to 110 s for each of 20 samples, 22 to 30 min a corner on one thread |
+| power | 2.4 min |
+| linearity | 68 to 90 s |
+| trigger | 56 to 114 s |
+| array_idle | about 90 s |
+| loop | 2 to 34 s for each temperature |
+| noise | 5 to 36 s |
+| track_ac | 2 to 8 s |
+| droop | 8 s |
 
 ## Getting started
 
