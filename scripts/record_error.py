@@ -1,9 +1,4 @@
-"""Record error of the whole-channel bench.
-
-Each read-out sample is compared with the capacitor voltage of the cell that
-holds it, 0.25 ns after that cell's switch opened, after one offset and one
-gain are fitted, and referred to the capacitor.
-"""
+"""Record error of the whole-channel bench."""
 
 import os
 import sys
@@ -57,6 +52,8 @@ def read_slots(table, vdd):
 
 
 def record_error(table, vdd):
+    """Largest difference between a read-out sample and its own capacitor, 0.25 ns
+    after the switch opened, after one fitted offset and gain, referred to the capacitor."""
     time = column(table, "time")
     opened, started = sampling_instants(table, vdd)
     order, newest = record_order(opened, started)
