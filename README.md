@@ -56,8 +56,8 @@ The plot shows one 0.3 mA pulse at tt (`make typical`, schematic): the array
 input trk and the 31 read-out samples, each referred to its capacitor
 through the fitted offset and gain.
 
-CI ran in 22 minutes on 8 cores, 1,321 s of it in the specification rows. The run times of one ngspice run, on
-one thread, were:
+CI ran in 22 minutes on 8 cores, 1,321 s of it in the specification rows.
+The run times of one ngspice run, on one thread, were:
 
 | Bench | Run time per corner |
 |---|---|
@@ -66,7 +66,7 @@ one thread, were:
 | power | 2.4 min |
 | linearity | 68 to 90 s |
 | trigger | 56 to 114 s |
-| array_idle | about 90 s |
+| array_idle | 76 to 98 s |
 | loop | 2 to 34 s for each temperature |
 | noise | 5 to 36 s |
 | track_ac | 2 to 8 s |
