@@ -66,7 +66,7 @@ The run times of one ngspice run, on one thread, were:
 | power | 2.4 min |
 | linearity | 68 to 90 s |
 | trigger | 56 to 114 s |
-| array_idle | 76 to 98 s |
+| array_idle | 103 to 119 s |
 | loop | 2 to 34 s for each temperature |
 | noise | 5 to 36 s |
 | track_ac | 2 to 8 s |
@@ -164,7 +164,7 @@ signoff sim signoff/hansamp.toml track_ac --corner ss_hot
 | loop | stability | the TIA's return ratio from a two-port taken at in and tia_out |
 | devices | none | thresholds against length, switch on-resistance and off-current, follower gate current |
 | clkring | none | hold against a running clock, stop and reset of the ring |
-| array_idle | goal | one held value read after 1 us and 100 us of idle, and the line's return to its idle level |
+| array_idle | idle_shift, line_recovery (own rows) | one held value read after 1 us and 100 us of idle, and the line's return to its idle level |
 
 The channel bench runs the controller in ngspice's d_cosim with Icarus
 Verilog, behind bridges with 100 ps edges and kit standard-cell buffers. Its
