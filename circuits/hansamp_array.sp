@@ -99,11 +99,12 @@ xip idle any vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xref out vss ref_drain out sg13_lv_pmos w=20u l=0.3u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xrefr ref_drain idle vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* wire estimates, 32 cells at 6 um pitch, 0.2 fF/um
-cw_trk trk vss 40f
-cw_hold hold_b vss 40f
-cw_out out vss 40f
-cw_none none vss 40f
+* wire estimates, 34 columns (two dummies) at 7.5 um pitch, rails of 255 um at 0.5 fF/um with crossings
+* Each rail also carries one drop of about 1 fF per column, and trk sees the switch-side plate fringe.
+cw_trk trk vss 160f
+cw_hold hold_b vss 170f
+cw_out out vss 160f
+cw_none none vss 80f
 * well estimate, n-wells of 32 followers and the reference on the line, about 8 fF each
 cw_well out vss 260f
 
