@@ -175,7 +175,7 @@ module hansamp_ctrl (
 
                 // line recovery: run stays low for a full read-clock period
                 // after the last cell is deselected, so the line is back at
-                // vdd before any cell samples again
+                // its idle level before any cell samples again
                 DONE: begin
                     if (rclk_rise) begin
                         slot <= slot + 6'd1;
