@@ -18,14 +18,17 @@ xsn trk track held vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6
 * PMOS of equal width mostly cancels the NMOS channel charge
 xsp trk track_b held vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* hold capacitor
-* 9.8 um square, about 145 fF, so that with the follower gate the held node stays near 160 fF
-xc held vss cap_cmim w=9.8u l=9.8u
+* hold capacitor, bottom plate on held
+* 96 um2, about 145 fF, so that with the follower gate the held node stays near 160 fF
+* Drawn 5.0 um by 19.21 um to fit the 7.5 um column pitch. The top plate is on vss, so
+* that it shields held from the neighbouring columns.
+xc vss held cap_cmim w=5.0u l=19.21u
 
 * PMOS follower onto the line, body on its own source well
+* The drain is the shared middle diffusion of the two fingers.
 * W/L of 33 gives a Vsg of 0.54 V at 20 uA at ss_cold, so the top read stays 0.15 V below vdd
 * Unselected, it sits below threshold on the idle line, where its 15 fF gate is nearly flat.
-xf line held drain line sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xf drain held line line sg13_lv_pmos w=10u l=0.3u ng=2 ad=1.9p pd=10.76u as=3.4p ps=21.36u
 
 * read switch in the follower drain
 xr drain rsel vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
