@@ -74,5 +74,21 @@ crossed: venv
 	$(PYTHON) scripts/corners_table.py --config $(CROSSED) --runs $(CROSSED_OUT) || status=1; \
 	exit $$status
 
+# drawn array; the kit's PCells need KLAYOUT_PATH and a Python with the klayout module
+KLAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python with the klayout module))
+KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: gds layout
+
+gds:
+	@echo "== drawing build/gds/hansamp_array.gds with layout/hansamp_array.py (a few seconds)"
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/hansamp_array.py
+
+# DRC, LVS, extraction and the droop row of the drawn array, then its picture
+layout: gds venv
+	@echo "== signoff run signoff/hansamp_array.toml: DRC, LVS and extraction (about 1 min), droop at ff_hot"
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/hansamp_array.toml
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) scripts/plot_layout.py build/gds/hansamp_array.gds doc/hansamp_array.png
+
 clean:
 	rm -rf build

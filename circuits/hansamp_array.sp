@@ -40,14 +40,18 @@ x29 trk q29 hold_b rsel29 out vdd vss hansamp_cell
 x30 trk q30 hold_b rsel30 out vdd vss hansamp_cell
 x31 trk q31 hold_b rsel31 out vdd vss hansamp_cell
 
+* dummy columns at both ends of the row, strobe and select tied off
+xdummy0 trk vss hold_b vss out vdd vss hansamp_cell
+xdummy1 trk vss hold_b vss out vdd vss hansamp_cell
+
 * line source
 * ib_read enters a diode, and the PMOS pair mirrors it 1:1 onto the line
 xbn ib_read ib_read vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbm pbias ib_read vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * W/L of 40 in 10 um fingers keeps the line source saturated to within 0.15 V of vdd at ss_cold
 * The kit model reads single fingers of 20 um about 13% low, so no finger is wider than 10 um.
-xbp pbias pbias vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=27.2p ad=27.2p ps=160.68u pd=160.68u
-xls out pbias vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+xbp pbias pbias vdd vdd sg13_lv_pmos w=80u l=2u ng=8 ad=15.2p pd=83.04u as=18.2p ps=103.64u
+xls out pbias vdd vdd sg13_lv_pmos w=80u l=2u ng=8 ad=15.2p pd=83.04u as=18.2p ps=103.64u
 
 * any-select detector, wired NOR of the 32 selects
 * The pull-up is a 1 uA copy of the line source, so the node draws current only during readout
@@ -84,6 +88,9 @@ xsel28 none rsel28 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 xsel29 none rsel29 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsel30 none rsel30 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsel31 none rsel31 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* detector devices of the dummy columns
+xseldummy0 none vss vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xseldummy1 none vss vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnone none pbias vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * restore the edges
@@ -96,16 +103,7 @@ xip idle any vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * Twice the cell follower width puts the idle line just below the read of an empty cell. Every
 * unselected follower then sits at or below threshold, where its gate capacitance is nearly flat
 * and its gate tunnelling small, and every read starts from the same level.
-xref out vss ref_drain out sg13_lv_pmos w=20u l=0.3u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xref ref_drain vss out out sg13_lv_pmos w=20u l=0.3u ng=2 ad=3.8p pd=20.76u as=6.8p ps=41.36u
 xrefr ref_drain idle vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* wire estimates, 34 columns (two dummies) at 7.5 um pitch, rails of 255 um at 0.5 fF/um with crossings
-* Each rail also carries one drop of about 1 fF per column, and trk sees the switch-side plate fringe.
-cw_trk trk vss 160f
-cw_hold hold_b vss 170f
-cw_out out vss 160f
-cw_none none vss 80f
-* well estimate, n-wells of 32 followers and the reference on the line, about 8 fF each
-cw_well out vss 260f
 
 .ends hansamp_array

@@ -152,3 +152,26 @@ XSPICE and trtol
    The channel bench then took 29,808 timepoints for 120 ns; with trtol kept
    at 7 (``set xtrtol=7``) it took 15,389, and hold fell at the same instant
    to 1 ps.
+
+Array layout
+------------
+
+Held plates side by side in TopMetal1
+   With the capacitor's top plate on held, the TopMetal1 plates of
+   neighbouring columns stood 1.7 um apart and coupled 1.1 fF (extracted),
+   0.6% of a held node. Neighbours in the folded order sample up to 15.5 ns
+   apart, so a cell that tracks on after its neighbour has sampled would move
+   that sample by up to about 2 mV on a 0.3 V pulse. The bottom plate now
+   carries held. It is boxed in by vss: Metal5 shields between the columns,
+   Metal5 bars above and below, and a TopMetal1 sheet over the row. Held
+   keeps no neighbour coupling in the extraction.
+
+Shield gap on the held plate
+   The first shielded plate (5.6 um by 17.15 um) stood 0.24 um from its
+   shields and carried 19.5 fF of wiring. A 5.0 um by 19.21 um plate leaves
+   0.54 um and carries 16.2 fF, for 2 um more column height.
+
+trk beside the detector rail
+   trk first ran in Metal3 0.3 um from the any-select node (none) for the
+   whole row, which put 38 fF of trk's 148 fF on none. trk now runs over the
+   PMOS row, 3 um from none: 119 fF in all, 4.4 fF of it to none.
