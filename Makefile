@@ -86,7 +86,7 @@ gds:
 
 # DRC, LVS, extraction and the droop row of the drawn array, then its picture
 layout: gds venv
-	@echo "== signoff run signoff/hansamp_array.toml: DRC, LVS and extraction (about 1 min), droop at ff_hot"
+	@echo "== signoff run signoff/hansamp_array.toml: DRC, LVS, extraction and the droop bench at ff_hot (about 3 min)"
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/hansamp_array.toml
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) scripts/plot_layout.py build/gds/hansamp_array.gds doc/hansamp_array.png
 
