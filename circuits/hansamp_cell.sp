@@ -12,11 +12,12 @@ xin track track_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 xip track track_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * sampling switch
-* 3 um NMOS: 2.7 kOhm at ss_cold, 0.41 V, a 390 MHz pole on 150 fF
-* off, the pair leaks up to 66 pA at ff_hot, 2 mV over 4.2 us
-xsn trk track held vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* 4 um NMOS: 2.0 kOhm at ss_cold, 0.41 V, a 520 MHz pole on 150 fF, for 280 MHz at ss_hot in all
+* Off, the pair leaks up to 90 pA at ff_hot, about 3 mV over 4.2 us. A longer channel leaks more,
+* because the kit's threshold falls with length.
+xsn trk track held vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * PMOS of equal width mostly cancels the NMOS channel charge
-xsp trk track_b held vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xsp trk track_b held vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * hold capacitor, bottom plate on held
 * 96 um2, about 145 fF, so that with the follower gate the held node stays near 160 fF
