@@ -30,7 +30,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # whole channel at tt, with a plot of the record
-typical: rtl venv
+typical: rtl venv gds
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) channel --corner tt --out build/typical
 	$(VPY) scripts/plot_record.py build/typical/spec/channel/tt/record.txt 1.2 doc/record_typical.png
 
@@ -45,7 +45,7 @@ unit: venv
 	$(VPY) -m pytest -q tests
 
 # every configuration in signoff/, then the open items
-signoff: rtl venv
+signoff: rtl venv gds
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

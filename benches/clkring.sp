@@ -30,6 +30,8 @@ vtrk trk_src 0 0.25
 rtrk trk_src trk 500
 iread vdd ib_read 20u
 cout out 0 2p
+* followers' n-well on the line, which the extraction leaves out (765 um2, 541 um of edge, kit n-well diode)
+cwell out 0 250f
 xa trk hold_b out ib_read vdd 0
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0

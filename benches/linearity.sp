@@ -26,6 +26,8 @@ xa trk hold_b out ib_read vdd 0
 + rsel0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + hansamp_array
 cadc out 0 2p
+* followers' n-well on the line, which the extraction leaves out (765 um2, 541 um of edge, kit n-well diode)
+cwell out 0 250f
 
 .control
 save v(out)

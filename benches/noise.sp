@@ -24,6 +24,8 @@ xa trk vdd out ib_read vdd 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + hansamp_array
 cline out 0 2p
+* followers' n-well on the line, which the extraction leaves out (765 um2, 541 um of edge, kit n-well diode)
+cwell out 0 250f
 
 * readout path, cell 0 holding mid-range and selected
 * In hold the held node settles to trk through the off switch, which sets its operating point.
@@ -33,6 +35,8 @@ xr trkr 0 outr ib_readr vdd 0
 + qon 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + hansamp_array
 clinr outr 0 2p
+* followers' n-well on the line, which the extraction leaves out (765 um2, 541 um of edge, kit n-well diode)
+cwell_r outr 0 250f
 
 * lone rppd of the feedback size, driven by a current source
 irppd 0 nrppd dc 0 ac 1

@@ -21,6 +21,8 @@ xa trk vdd out ib_read vdd 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + hansamp_array
 cline out 0 2p
+* followers' n-well on the line, which the extraction leaves out (765 um2, 541 um of edge, kit n-well diode)
+cwell out 0 250f
 
 .control
 save tia_out trk xa.x0.held

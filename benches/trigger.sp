@@ -26,6 +26,8 @@ xa trk vdd out ib_read vdd 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + hansamp_array
 cline out 0 2p
+* followers' n-well on the line, which the extraction leaves out (765 um2, 541 um of edge, kit n-well diode)
+cwell out 0 250f
 
 * threshold from a DAC with its decoupling, ramped only for the offset
 vlevel level 0 pwl(0 {threshold+sweep} 10n {threshold+sweep} 110n {threshold-sweep} 120n {threshold-sweep} 220n {threshold+sweep})

@@ -25,5 +25,7 @@ xa trk hold_b out ib_read vdd vss
 cw_tia tia_out vss 20f
 cw_trk trk vss 30f
 cw_hold hold_b vss 30f
+* followers' n-well on the line, which the extraction leaves out (765 um2, 541 um of edge, kit n-well diode)
+cw_well out vss 250f
 
 .ends hansamp_channel
