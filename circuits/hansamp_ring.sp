@@ -8,10 +8,11 @@ xtn d clk x vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtp d clk_b x vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * two output stages so that q is true; the second drives the strobe wire and one cell gate
-xan xb x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xap xb x vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xon q xb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xop q xb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Twice the minimum width, because their mismatch set most of the per-cell grid error at ss_cold.
+xan xb x vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xap xb x vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xon q xb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xop q xb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * keeper, off while clk is high, narrow so that reset overrides it
 xkp1 kp xb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -69,11 +70,12 @@ xs14 q28 q29 ph2 ph2_b rst vdd vdd vss hansamp_ring_latch
 xm15 q29 q30 ph1 ph1_b rst vdd vdd vss hansamp_ring_latch
 xs15 q30 q31 ph2 ph2_b rst vdd vdd vss hansamp_ring_latch
 
-* wire estimates: phase spines along 32 latches at 6 um pitch, strobes of 60 um each
-cw_ph1 ph1 vss 40f
-cw_ph1_b ph1_b vss 40f
-cw_ph2 ph2 vss 40f
-cw_ph2_b ph2_b vss 40f
+* wire estimates: phase spines along the 255 um row, strobes of at most two 7.5 um pitches in
+* the folded order plus the drop to the cell, 60 um each
+cw_ph1 ph1 vss 50f
+cw_ph1_b ph1_b vss 50f
+cw_ph2 ph2 vss 50f
+cw_ph2_b ph2_b vss 50f
 cw_q0 q0 vss 12f
 cw_q1 q1 vss 12f
 cw_q2 q2 vss 12f
