@@ -53,6 +53,18 @@ Bandwidth at ss_hot
    200 um by 0.5 um lowers the input by 45 mV, and Cf fell from 250 to 55 fF:
    265 MHz.
 
+Bandwidth at the drawn pitch
+   With the array's wire estimates set for the drawn 7.5 um pitch the
+   bandwidth at ss_hot was 265.6 MHz at full scale, against 275 MHz wanted
+   before drawing: tia_out 340 MHz, trk 301 MHz, the cell 266 MHz. The 3 um
+   switch at the top of the range set the last step. More M1 current (2 mA)
+   raised the input level, and with it trk, for 216 MHz. A 1.5 mA follower
+   lowered trk for 280 MHz but took the sink out of saturation (INL 0.92% at
+   ss_hot, 2.8% at 2 mA). A 4 um by 0.15 um switch gave 284 MHz, but the
+   kit's threshold falls with length and droop rose to 5.1 mV. A 3.5 um
+   switch gave 274 MHz. The 4 um by 0.13 um switch gives 282.6 MHz on the
+   estimates and 279.2 MHz with the extracted array.
+
 Follower INL
    0.84 to 0.97% with the sink at W/L 400, in triode at trk 0.09 to 0.12 V;
    a 2 um channel made it worse. The sink is now 800 um by 0.5 um
@@ -131,11 +143,28 @@ Synchroniser keeper
    replaced it.
 
 Hold against the grid across corners
-   The hold-timed instant lands 11.5 ps early at ss_cold and 6.7 ps late at
+   The hold-timed instant landed 11.5 ps early at ss_cold and 6.7 ps late at
    ff_hot (``clkring``), because a strobe's load is mostly wire while
-   hold_b's is mostly cell gates. The stopped-record grid in ``strobes``
-   includes this error; giving hold_b the strobes' mix of wire and gate load
-   is the fix still to be made.
+   hold_b's is mostly cell gates. With the drawn rail estimated at 170 fF the
+   hold edge came 33 to 41 ps late; with the extracted rail (68 fF) and the
+   replica at eight times the ring latch it came 18 ps early at ss_cold and
+   3.5 ps late at ff_hot. Scaling the replica to 12 or 16 moved both corners
+   together and left the 22 ps between them. Stage timing showed two causes.
+   The ring's output stage was relatively slower at ss_cold, and once the hold
+   gates had grown, the 0.5 um stop inverter let the hold clock come 51 ps
+   after its phase. The ring's output stages doubled, the hold latch became
+   ten times the ring latch with a 20 um NOR, the stop inverters grew to
+   2 um and 4 um, and a 28 um NOR PMOS set the level: -3.0 ps at ss_cold,
+   0.0 at tt, -0.2 at ss_hot and +3.3 at ff_hot, on the extracted array.
+
+Phase edges apart under mismatch
+   With the 4 um switch and the extracted array, the worst of six mismatch
+   samples at ss_cold reached 10.0 ps. Splitting each sample's 32 running
+   instants into odd and even cells showed the two groups up to 12 ps apart,
+   the ph1 and ph2 paths' own mismatch, 4.5 ps rms of it in the 1 um and 2 um
+   receivers. The receivers grew to 4 um and 8 um NMOS, the phase and hold
+   gates and the first two driver stages doubled, and the worst of the same
+   six samples fell to 7.2 ps.
 
 Whole channel
 -------------
