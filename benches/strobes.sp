@@ -1,8 +1,8 @@
 hansamp sampling instants against the 500 ps grid
 
-* Loosen reltol to 1e-3 to halve the run time. Without mismatch the running instants then
-* scatter by 0.3 to 0.7 ps rms, which sets the resolution of the grid figures.
-.options reltol=1e-3
+* Loosen reltol to 1e-3 and integrate by trapezoids, for a quarter of the timepoints of gear at
+* 1e-4. On one mismatch sample at ss_cold the grid figure moved by 0.1 ps against gear at 1e-4.
+.options reltol=1e-3 method=trap
 
 vsup vdd 0 {vdd}
 
