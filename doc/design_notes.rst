@@ -123,3 +123,43 @@ schematic, from rest to a 0.35 mA input.
 The sampled range is about 0.28 V, placed low so that the NMOS switch keeps
 its overdrive at its top. Its span follows the rppd corner (0.284 V at
 ss_cold, 0.231 V at ff_hot).
+
+Tolerance of the sampling-instant bench
+---------------------------------------
+
+The grid figure depends on edge times to a fraction of a picosecond, so the
+``strobes`` bench was run on one mismatch sample (sample 1) at ss_cold, on
+the extracted array, with four solver settings (``signoff sim
+signoff/hansamp.toml strobes --corner ss_cold --samples 2`` on copies of the
+deck). At reltol 1e-4 the operating point fails at ss_cold, with and without
+a converged 1e-3 point to start from, so that run and its 1e-3 twin start
+from zero with ``uic`` behind the ring's reset.
+
+.. list-table:: Grid figure of sample 1 at ss_cold (ps rms)
+   :header-rows: 1
+
+   * - Setting
+     - Start
+     - Worst of the three grids
+     - Timepoints
+   * - gear, reltol 1e-4
+     - uic
+     - 5.94
+     - 6,295
+   * - gear, reltol 1e-3
+     - uic
+     - 6.12
+     - 2,758
+   * - gear, reltol 1e-3
+     - operating point
+     - 6.21
+     - 2,724
+   * - trapezoidal, reltol 1e-3
+     - operating point
+     - 5.85
+     - 1,819
+
+Against gear at 1e-4, gear at 1e-3 reads 0.18 ps high and the trapezoidal
+rule at 1e-3 0.09 ps low. The bench uses the trapezoidal rule at 1e-3, which
+needs the fewest timepoints. A difference of 0.2 ps is small beside the
+spread of the 20 samples.
