@@ -9,6 +9,7 @@ VVP := build/rtl/hansamp_ctrl.vvp
 CROSSED := corners/crossed.toml
 CROSSED_JOBS ?= 2
 CROSSED_OUT ?= build/corners
+CROSSINGS ?=
 
 .PHONY: all rtl venv typical devices unit test signoff corners crossed clean
 
@@ -58,19 +59,19 @@ test: unit signoff
 # locked corners of every configuration, then the crossed corners
 corners: rtl venv
 	@echo "== make corners: signoff run on every configuration in signoff/ (about 25 min on 8 cores),"
-	@echo "== then 11 crossed corners of the block benches (about 45 min at 2 ngspice runs at a time)"
+	@echo "== then 11 crossed corners of the block benches (about 80 min at 2 ngspice runs at a time)"
 	@status=0; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory crossed || status=1; \
 	exit $$status
 
 # crossed corners only, outside CI; the configuration is regenerated from signoff/hansamp.toml
-crossed: venv
+crossed: venv gds
 	@echo "== crossed corners of the block benches from $(CROSSED), $(CROSSED_JOBS) runs at a time"
 	$(PYTHON) scripts/crossed_config.py --out $(CROSSED)
 	signoff validate $(CROSSED)
 	@status=0; \
-	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) scripts/run_crossed.py --config $(CROSSED) --out $(CROSSED_OUT) --jobs $(CROSSED_JOBS) || status=1; \
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) scripts/run_crossed.py --config $(CROSSED) --out $(CROSSED_OUT) --jobs $(CROSSED_JOBS) --only "$(CROSSINGS)" || status=1; \
 	$(PYTHON) scripts/corners_table.py --config $(CROSSED) --runs $(CROSSED_OUT) || status=1; \
 	exit $$status
 

@@ -24,6 +24,10 @@ CROSSINGS = [
     ("ff_wcs_hot", "ff", 1.32, 70, "wcs", "fast devices against slow passives, hot"),
 ]
 
+# Declare droop as printed in mV, because cold it falls to about 0.1 mV against its
+# 5 mV limit and signoff's unit check takes that for a missing prefix.
+AS_PRINTED = {"droop": ["droop_mv"]}
+
 # row keys kept; at, corners, samples and their reasons are set by the crossing
 ROW_KEYS = ["name", "about", "figure", "min", "max", "unit", "cell", "stretch"]
 
@@ -112,7 +116,12 @@ def crossed(source):
 
     lines.append("# Block benches")
     for name in BENCHES:
-        table(lines, "[[bench]]", benches[name])
+        bench = dict(benches[name])
+        printed = bench.get("as_printed", []) + [figure for figure in AS_PRINTED.get(name, [])
+                                                 if figure not in bench.get("as_printed", [])]
+        if printed:
+            bench["as_printed"] = printed
+        table(lines, "[[bench]]", bench)
 
     lines.append("# Rows of the benches above, with their own limits")
     rows = 0

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 # minutes per crossing, all benches on one thread, until a run has been timed
-DEFAULT_MINUTES = 8
+DEFAULT_MINUTES = 13
 
 
 def run(config, crossing, benches, out):
@@ -34,11 +34,19 @@ def main():
     parser.add_argument("--config", default="corners/crossed.toml")
     parser.add_argument("--out", default="build/corners")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--only", default="", help="crossings to rerun, with commas between them")
     args = parser.parse_args()
 
     with open(args.config, "rb") as handle:
         config = tomllib.load(handle)
     crossings = [corner["name"] for corner in config["corner"]]
+    if args.only:
+        chosen = args.only.split(",")
+        unknown = [name for name in chosen if name not in crossings]
+        if unknown:
+            print(f"crossed: no crossing {', '.join(unknown)} in {args.config}", file=sys.stderr)
+            return 1
+        crossings = chosen
     benches = [bench["name"] for bench in config["bench"]]
     out = Path(args.out)
     (out / "logs").mkdir(parents=True, exist_ok=True)

@@ -114,7 +114,9 @@ def test_crossed_rows_keep_limits():
     assert rows == 2
     assert [row["max"] for row in config["spec"]] == [0.6, 10]
     assert all("at" not in row and "samples" not in row for row in config["spec"])
-    assert "channel" not in [bench["name"] for bench in config["bench"]]
+    benches = {bench["name"]: bench for bench in config["bench"]}
+    assert "channel" not in benches
+    assert benches["droop"]["as_printed"] == ["droop_mv"]
     assert len(config["corner"]) == len(crossed_config.CROSSINGS)
 
 
