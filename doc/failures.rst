@@ -204,3 +204,36 @@ trk beside the detector rail
    trk first ran in Metal3 0.3 um from the any-select node (none) for the
    whole row, which put 38 fF of trk's 148 fF on none. trk now runs over the
    PMOS row, 3 um from none: 119 fF in all, 4.4 fF of it to none.
+
+Droop and pedestal benches
+--------------------------
+
+Idle line at reltol 1e-3
+   At reltol 1e-3 the droop bench read the idle line 1.4 mV apart at the
+   two readout instants (ff_hot), against 0.2 mV at 1e-4, and a held node
+   follows the line by up to a fifth of any step. Both droop benches keep
+   reltol at 1e-4.
+
+Consistency check that hid a fault
+   The droop bench first checked that cell 0's own read differed from the
+   other cells' reads. Under the planted switch fault cell 0 leaks to the
+   other end, so the check stopped the run with an error, which is no
+   catch. The bench now checks that the other cells' reads differ between
+   the two cases and that cell 0 held its end just after sampling, neither
+   of which depends on droop.
+
+Pedestals from the operating point
+   At the operating point every cell is in hold, and its held node settles
+   near 0.54 V. The first sampling of all 32 cells then pulled the idle
+   line 20 mV down, and every held node followed its recovery, so the
+   record showed 0.9 mV of spread and 3.5 mV of range at tt without
+   mismatch. The held nodes now start at the input's level (``.ic``), as
+   after earlier ring turns, and the bench fails if the idle line dips by
+   more than 5 mV while the ring samples: 0.3 mV of spread without
+   mismatch.
+
+Record stopped before a whole turn
+   Stopped 30 steps after reset, the record held cell 0's starting value,
+   because cell 0 tracks from reset only until the first step: it read
+   15 mV above the rest. The ring now takes 35 steps, so cells 0 and 1
+   sample again after a whole turn.
