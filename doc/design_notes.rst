@@ -163,3 +163,68 @@ Against gear at 1e-4, gear at 1e-3 reads 0.18 ps high and the trapezoidal
 rule at 1e-3 0.09 ps low. The bench uses the trapezoidal rule at 1e-3, which
 needs the fewest timepoints. A difference of 0.2 ps is small beside the
 spread of the 20 samples.
+
+Operating points
+----------------
+
+Seven benches reach their operating point through ngspice's transient
+fallback at some corner. The cause is the same in each of them. A holding
+cell (q low, hold_b high) leaves its held node defined only by picoampere
+leakage through the off switch and the follower gate. Dynamic gmin stepping,
+true gmin stepping and source stepping then fail, and a ``.nodeset`` on
+those nodes does not help. Two transient starts put the same held node at
+0.08 V and 0.35 V, so these nodes are not settled, and no bench reads them.
+The ring and clock generator latches have a defined start in every bench
+(``.nodeset`` to the reset state), and ``strobes`` converges by gmin
+stepping at ss_cold.
+
+For every other node the fallback point was compared with a transient of the
+same circuit, started from that point, with every source held at its value
+at time zero, up to the first event of the bench or for 2 us where the bench
+has none. ``scripts/op_settle.py`` makes the comparison on a signoff run
+folder, for example ``python3 scripts/op_settle.py RUN_FOLDER in tia_out trk
+xa.x0_held out``. The runs below are from ``signoff sim
+signoff/hansamp.toml BENCH --corner ss_cold --samples 0`` on the extracted
+array.
+
+.. list-table:: Fallback point against a settled transient, ss_cold
+   :header-rows: 1
+
+   * - Bench
+     - Operating point
+     - Transient
+     - Largest drift on in, tia_out, trk, cell 0's held node, out
+   * - track_ac
+     - fallback at 0 C
+     - 2 us
+     - 0.44 uV
+   * - loop
+     - fallback at 0 C, converges at 70 C
+     - 2 us
+     - 0.44 uV
+   * - noise
+     - converges (70 C)
+     - 
+     - 
+   * - linearity
+     - fallback
+     - 19 ns, up to cell 0's sample
+     - 0.44 uV
+   * - trigger
+     - fallback
+     - 1.9 ns, up to the step (trig in place of held)
+     - 0.44 uV
+   * - array_idle
+     - fallback
+     - 9 ns, up to cell 0's sample
+     - 0.44 uV
+   * - strobes
+     - converges
+     - 
+     - 
+
+The same 0.44 uV appears after 2 ns and after 2 us, so it is the difference
+between the two solutions' tolerances, not a node still moving. The holding
+cells' held nodes reach trk only through an off switch (picoampere leakage,
+about 1 fF of overlap) and the line only through an unselected follower's
+gate, so their level does not bear on any figure that these benches print.
