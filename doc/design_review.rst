@@ -114,3 +114,84 @@ in the README.
      - ``trigger`` also steps from rest to 10 mV above thresholds 20 and
        150 mV above rest, and reports the worst case.
      - ``trigger`` (trigger_delay).
+
+Review of the landed channel
+----------------------------
+
+The landed channel was read again as a design review, with short runs
+outside CI, and one reviewer checked the budgets against the drawn array by
+reading. The findings below changed the design as stated. Every figure in
+this table comes from the extracted array unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R10
+     - The droop bench never moved the line. During a readout a held node
+       at the bottom of the range drifted 1.1 to 1.7 mV more than the row
+       counted.
+     - droop
+     - The droop figure is the worse of the idle case and a readout case.
+       The other 31 cells hold the other end of the range and are read at
+       8 MHz, and the held node is compared at the idle line level 5 ns
+       before the first selection and one read period after the last
+       (4.125 us apart). At ff_hot the idle case at the bottom of the range
+       now dominates (3.07 mV, readout 2.79 mV).
+     - ``droop`` (row droop) in the models configuration; ``droop`` of the
+       array's own configuration (3.05 mV), with trk through 57 Ohm.
+   * - R11
+     - Drawn, hold_b carries its rail and 34 cell gates, and the
+       hold-timed instant moved by tens of picoseconds.
+     - sample_timing
+     - The hold latch is ten times the ring latch with a 20 um NOR, fed to
+       the middle of the drawn rail. The hold-timed instant lands within
+       3.3 ps of the grid at every corner. Mismatch of the ph1 and ph2 paths
+       (up to 12 ps between odd and even cells) was cut by larger receivers
+       and phase gates. The worst of 20 samples is 6.2 ps at ss_cold and
+       ss_hot.
+     - ``clkring`` (hold error); ``strobes`` (row sample_timing).
+   * - R12
+     - With the drawn pitch the bandwidth fell to 265.6 MHz at ss_hot.
+     - bandwidth
+     - The sampling switch is 4 um. Bandwidth is 282.6 MHz at ss_hot on
+       the drawn-pitch estimates and 279.2 MHz extracted.
+     - ``track_ac`` (row bandwidth).
+   * - R13
+     - A ring in a line would close with one strobe across 31 pitches.
+     - sample_timing
+     - The columns are drawn in folded order, so every strobe of the ring
+       beneath spans at most two pitches, and the ring's strobe estimate
+       stays at 12 fF.
+     - ``strobes`` (row sample_timing).
+   * - R14
+     - LVS compares each capacitor's area and perimeter and counts every
+       device.
+     - bandwidth, droop
+     - The schematic carries the drawn 5.0 um by 19.21 um capacitor, the
+       two dummy columns and every device of the periphery. Cell 0's held
+       node is labelled x0_held in the top cell.
+     - lvs of the array's configuration.
+   * - R15
+     - Magic extracts no n-well capacitance, and the followers' wells sit
+       on the line.
+     - inl
+     - 250 fF on the line, from the drawn well (765 um2, 541 um of edge)
+       and the kit's n-well diode at 0.6 V, stands outside the drawn array
+       in every bench that loads the line and in hansamp_channel.
+     - ``linearity``; ``array_idle``.
+   * - R16
+     - The grid figure was never checked against a tighter tolerance, and
+       seven benches reach their operating point through the transient
+       fallback.
+     - sample_timing
+     - On one mismatch sample at ss_cold the bench's setting reads 0.09 ps
+       below gear at reltol 1e-4. The fallback points lie within 0.44 uV of
+       a settled transient on every node that a bench reads.
+     - Design notes, tolerance of the sampling-instant bench and operating
+       points.
