@@ -135,20 +135,138 @@ set wr_singlescale
 
 * save only what the record error needs
 save v(out) v(rclk_a) v(valid) v(xch.tia_out) v(vth) v(xch.trk) v(xch.hold_b) v(vdd)
-let k = 0
-while k < 32
-  save v(xch.xa.x{$&k}.track) v(xch.xa.x{$&k}.held) v(rsel{$&k})
-  let k = k + 1
-end
+* Probe the extracted array's cell nets by their flat names (x0_track), because signoff maps
+* hierarchical probes only below an instance in the deck itself.
+save v(xch.xa.x0_track) v(xch.xa.x0_held) v(rsel0)
+save v(xch.xa.x1_track) v(xch.xa.x1_held) v(rsel1)
+save v(xch.xa.x2_track) v(xch.xa.x2_held) v(rsel2)
+save v(xch.xa.x3_track) v(xch.xa.x3_held) v(rsel3)
+save v(xch.xa.x4_track) v(xch.xa.x4_held) v(rsel4)
+save v(xch.xa.x5_track) v(xch.xa.x5_held) v(rsel5)
+save v(xch.xa.x6_track) v(xch.xa.x6_held) v(rsel6)
+save v(xch.xa.x7_track) v(xch.xa.x7_held) v(rsel7)
+save v(xch.xa.x8_track) v(xch.xa.x8_held) v(rsel8)
+save v(xch.xa.x9_track) v(xch.xa.x9_held) v(rsel9)
+save v(xch.xa.x10_track) v(xch.xa.x10_held) v(rsel10)
+save v(xch.xa.x11_track) v(xch.xa.x11_held) v(rsel11)
+save v(xch.xa.x12_track) v(xch.xa.x12_held) v(rsel12)
+save v(xch.xa.x13_track) v(xch.xa.x13_held) v(rsel13)
+save v(xch.xa.x14_track) v(xch.xa.x14_held) v(rsel14)
+save v(xch.xa.x15_track) v(xch.xa.x15_held) v(rsel15)
+save v(xch.xa.x16_track) v(xch.xa.x16_held) v(rsel16)
+save v(xch.xa.x17_track) v(xch.xa.x17_held) v(rsel17)
+save v(xch.xa.x18_track) v(xch.xa.x18_held) v(rsel18)
+save v(xch.xa.x19_track) v(xch.xa.x19_held) v(rsel19)
+save v(xch.xa.x20_track) v(xch.xa.x20_held) v(rsel20)
+save v(xch.xa.x21_track) v(xch.xa.x21_held) v(rsel21)
+save v(xch.xa.x22_track) v(xch.xa.x22_held) v(rsel22)
+save v(xch.xa.x23_track) v(xch.xa.x23_held) v(rsel23)
+save v(xch.xa.x24_track) v(xch.xa.x24_held) v(rsel24)
+save v(xch.xa.x25_track) v(xch.xa.x25_held) v(rsel25)
+save v(xch.xa.x26_track) v(xch.xa.x26_held) v(rsel26)
+save v(xch.xa.x27_track) v(xch.xa.x27_held) v(rsel27)
+save v(xch.xa.x28_track) v(xch.xa.x28_held) v(rsel28)
+save v(xch.xa.x29_track) v(xch.xa.x29_held) v(rsel29)
+save v(xch.xa.x30_track) v(xch.xa.x30_held) v(rsel30)
+save v(xch.xa.x31_track) v(xch.xa.x31_held) v(rsel31)
 
 tran 50p 4.25u 0 20n
-let k = 0
-while k < 32
-  let track{$&k} = v(xch.xa.x{$&k}.track)
-  let held{$&k} = v(xch.xa.x{$&k}.held)
-  let rsel{$&k} = v(rsel{$&k})
-  let k = k + 1
-end
+let track0 = v(xch.xa.x0_track)
+let held0 = v(xch.xa.x0_held)
+let rsel0 = v(rsel0)
+let track1 = v(xch.xa.x1_track)
+let held1 = v(xch.xa.x1_held)
+let rsel1 = v(rsel1)
+let track2 = v(xch.xa.x2_track)
+let held2 = v(xch.xa.x2_held)
+let rsel2 = v(rsel2)
+let track3 = v(xch.xa.x3_track)
+let held3 = v(xch.xa.x3_held)
+let rsel3 = v(rsel3)
+let track4 = v(xch.xa.x4_track)
+let held4 = v(xch.xa.x4_held)
+let rsel4 = v(rsel4)
+let track5 = v(xch.xa.x5_track)
+let held5 = v(xch.xa.x5_held)
+let rsel5 = v(rsel5)
+let track6 = v(xch.xa.x6_track)
+let held6 = v(xch.xa.x6_held)
+let rsel6 = v(rsel6)
+let track7 = v(xch.xa.x7_track)
+let held7 = v(xch.xa.x7_held)
+let rsel7 = v(rsel7)
+let track8 = v(xch.xa.x8_track)
+let held8 = v(xch.xa.x8_held)
+let rsel8 = v(rsel8)
+let track9 = v(xch.xa.x9_track)
+let held9 = v(xch.xa.x9_held)
+let rsel9 = v(rsel9)
+let track10 = v(xch.xa.x10_track)
+let held10 = v(xch.xa.x10_held)
+let rsel10 = v(rsel10)
+let track11 = v(xch.xa.x11_track)
+let held11 = v(xch.xa.x11_held)
+let rsel11 = v(rsel11)
+let track12 = v(xch.xa.x12_track)
+let held12 = v(xch.xa.x12_held)
+let rsel12 = v(rsel12)
+let track13 = v(xch.xa.x13_track)
+let held13 = v(xch.xa.x13_held)
+let rsel13 = v(rsel13)
+let track14 = v(xch.xa.x14_track)
+let held14 = v(xch.xa.x14_held)
+let rsel14 = v(rsel14)
+let track15 = v(xch.xa.x15_track)
+let held15 = v(xch.xa.x15_held)
+let rsel15 = v(rsel15)
+let track16 = v(xch.xa.x16_track)
+let held16 = v(xch.xa.x16_held)
+let rsel16 = v(rsel16)
+let track17 = v(xch.xa.x17_track)
+let held17 = v(xch.xa.x17_held)
+let rsel17 = v(rsel17)
+let track18 = v(xch.xa.x18_track)
+let held18 = v(xch.xa.x18_held)
+let rsel18 = v(rsel18)
+let track19 = v(xch.xa.x19_track)
+let held19 = v(xch.xa.x19_held)
+let rsel19 = v(rsel19)
+let track20 = v(xch.xa.x20_track)
+let held20 = v(xch.xa.x20_held)
+let rsel20 = v(rsel20)
+let track21 = v(xch.xa.x21_track)
+let held21 = v(xch.xa.x21_held)
+let rsel21 = v(rsel21)
+let track22 = v(xch.xa.x22_track)
+let held22 = v(xch.xa.x22_held)
+let rsel22 = v(rsel22)
+let track23 = v(xch.xa.x23_track)
+let held23 = v(xch.xa.x23_held)
+let rsel23 = v(rsel23)
+let track24 = v(xch.xa.x24_track)
+let held24 = v(xch.xa.x24_held)
+let rsel24 = v(rsel24)
+let track25 = v(xch.xa.x25_track)
+let held25 = v(xch.xa.x25_held)
+let rsel25 = v(rsel25)
+let track26 = v(xch.xa.x26_track)
+let held26 = v(xch.xa.x26_held)
+let rsel26 = v(rsel26)
+let track27 = v(xch.xa.x27_track)
+let held27 = v(xch.xa.x27_held)
+let rsel27 = v(rsel27)
+let track28 = v(xch.xa.x28_track)
+let held28 = v(xch.xa.x28_held)
+let rsel28 = v(rsel28)
+let track29 = v(xch.xa.x29_track)
+let held29 = v(xch.xa.x29_held)
+let rsel29 = v(rsel29)
+let track30 = v(xch.xa.x30_track)
+let held30 = v(xch.xa.x30_held)
+let rsel30 = v(rsel30)
+let track31 = v(xch.xa.x31_track)
+let held31 = v(xch.xa.x31_held)
+let rsel31 = v(rsel31)
 let out = v(out)
 let rclk = v(rclk_a)
 let valid = v(valid)

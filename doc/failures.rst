@@ -237,3 +237,11 @@ Record stopped before a whole turn
    because cell 0 tracks from reset only until the first step: it read
    15 mV above the rest. The ring now takes 35 steps, so cells 0 and 1
    sample again after a whole turn.
+
+Schematic-only fault on a drawn cell
+   Once every configuration simulated the array from its layout, the
+   planted switch fault, which patched only the cell netlist, no longer
+   reached any run: droop read 3.07 mV with and without it. The patch now
+   draws the same slip (the PMOS switch gate joined in poly to the NMOS
+   switch gate, on track) and sits in the array's configuration, where it
+   passes DRC and LVS and raises droop to 197 mV at ff_hot.
