@@ -32,11 +32,13 @@ $(VENV)/.done: requirements.txt
 
 # whole channel at tt, with a plot of the record
 typical: rtl venv gds
+	@echo "== make typical: one 0.3 mA pulse through the whole channel at tt in ngspice, with the controller co-simulated (about 10 min on one core)"
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) channel --corner tt --out build/typical
 	$(VPY) scripts/plot_record.py build/typical/spec/channel/tt/record.txt 1.2 doc/record_typical.png
 
 # threshold and switch figures behind the level table
 devices:
+	@echo "== make devices: threshold, switch and follower figures at ss_cold, tt and ff_hot (about 2 min)"
 	signoff sim $(CONFIG) devices --corner ss_cold --out build/devices/ss_cold
 	signoff sim $(CONFIG) devices --corner tt --out build/devices/tt
 	signoff sim $(CONFIG) devices --corner ff_hot --out build/devices/ff_hot
@@ -47,6 +49,7 @@ unit: venv
 
 # every configuration in signoff/, then the open items
 signoff: rtl venv gds
+	@echo "== signoff run on every configuration in signoff/: every row at its corners, 20 mismatch samples where the limits ask (about 40 min on 8 cores)"
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
