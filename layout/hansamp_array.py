@@ -275,12 +275,16 @@ rect(column, "m1", gap_x(0) - 0.15, SELECT_Y - 0.13, gate_x(tie) + 0.13, SELECT_
 via1(column, gap_x(0), SELECT_Y)
 
 # connect the line to sources and well ties
-for x in (3.0, 4.25, 5.5):
-    rect(column, "m1", x - 0.1, UPPER + 0.39, x + 0.1, follower.strips[0].top)
-    for strip in (follower.strips[0], follower.strips[2]):
-        via1(column, x, strip.center().y, across=True)
-    rect(column, "m2", x - 0.1, follower.strips[0].center().y, x + 0.1, UPPER + 3.74)
-    square(column, "via2", x, UPPER + 3.59, 0.19)
+def line_drops(cell, device, places):
+    for x in places:
+        rect(cell, "m1", x - 0.1, UPPER + 0.39, x + 0.1, device.strips[0].top)
+        for strip in (device.strips[0], device.strips[2]):
+            via1(cell, x, strip.center().y, across=True)
+        rect(cell, "m2", x - 0.1, device.strips[0].center().y, x + 0.1, UPPER + 3.74)
+        square(cell, "via2", x, UPPER + 3.59, 0.19)
+
+
+line_drops(column, follower, (3.0, 4.25, 5.5))
 strip = tie.strips[0]
 rect(column, "m1", strip.left, UPPER + 0.39, strip.right, strip.top)
 strip = read.strips[0]
@@ -457,12 +461,7 @@ bar_x = fingers[0].right + 0.15
 rect(edge, "poly", fingers[0].right - 0.05, fingers[0].bottom, bar_x + 0.15, fingers[1].top)
 poly_contact(edge, bar_x, reference.active.center().y)
 rect(edge, "m1", bar_x - 0.1, reference.active.center().y, bar_x + 0.1, UPPER + 4.69)
-for x in (4.5, 6.5, 8.5):
-    rect(edge, "m1", x - 0.1, UPPER + 0.39, x + 0.1, reference.strips[0].top)
-    for strip in (reference.strips[0], reference.strips[2]):
-        via1(edge, x, strip.center().y, across=True)
-    rect(edge, "m2", x - 0.1, reference.strips[0].center().y, x + 0.1, UPPER + 3.74)
-    square(edge, "via2", x, UPPER + 3.59, 0.19)
+line_drops(edge, reference, (4.5, 6.5, 8.5))
 
 # place the reference switch
 switch = Device(edge, "nmos", 2, 0.13, 0.8, UPPER + 3.19, rotate=True)
