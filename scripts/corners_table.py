@@ -1,7 +1,6 @@
-"""Table of the crossed-corner figures, from each run's spec/table.md and spec/values.csv."""
+"""Table of the crossed-corner figures, from each run's spec/table.md and netlists."""
 
 import argparse
-import csv
 import sys
 import tomllib
 from pathlib import Path
@@ -40,10 +39,18 @@ def read_table(path):
     return rows
 
 
-def read_netlists(path):
-    """Which netlists the figures came from, from spec/values.csv."""
-    with open(path, newline="") as handle:
-        return {record.get("netlist") or "unnamed netlist" for record in csv.DictReader(handle)}
+def read_netlists(folder):
+    """Blocks simulated from their schematic and from their layout, from the run's netlists."""
+    blocks = set()
+    for path in Path(folder).glob("*.spice"):
+        name = path.name.removesuffix(".spice")
+        if name.endswith(".schematic"):
+            blocks.add((name.removesuffix(".schematic"), "schematic"))
+        else:
+            blocks.add((name, "extracted"))
+    if not blocks:
+        raise TableError(f"{folder}: no netlists")
+    return blocks
 
 
 def collect(config, runs):
@@ -54,7 +61,7 @@ def collect(config, runs):
         spec = Path(runs) / crossing / "spec"
         try:
             table = read_table(spec / "table.md")
-            netlists |= read_netlists(spec / "values.csv")
+            netlists |= read_netlists(Path(runs) / crossing / "netlists")
         except (OSError, TableError) as error:
             gaps[crossing] = str(error)
             table = {}
@@ -110,7 +117,10 @@ def main():
     print()
     print(render(config, cells))
     print()
-    print(f"Figures from the {', '.join(sorted(netlists)) or 'no netlist'}.")
+    for kind in ["schematic", "extracted"]:
+        blocks = sorted(name for name, which in netlists if which == kind)
+        if blocks:
+            print(f"{kind.capitalize()}: {', '.join(blocks)}")
 
     # every crossing without a run, then every row not met, in signoff's words
     for crossing, error in gaps.items():

@@ -32,7 +32,10 @@ def write_run(root, crossing, lines):
     spec = root / crossing / "spec"
     spec.mkdir(parents=True)
     (spec / "table.md").write_text(HEADER + "".join(lines))
-    (spec / "values.csv").write_text("row,where,value,unit,netlist\nbandwidth,x,1,MHz,schematic\n")
+    netlists = root / crossing / "netlists"
+    netlists.mkdir()
+    (netlists / "hansamp_tia.schematic.spice").write_text("* schematic\n")
+    (netlists / "hansamp_array.spice").write_text("* extracted\n")
 
 
 def line(about, worst, status):
@@ -72,6 +75,19 @@ def test_every_row_met(tmp_path, capsys):
     code, out = run_main(tmp_path, capsys)
     assert code == 0
     assert "0 of 4 figures missed" in out
+    assert "Schematic: hansamp_tia" in out
+    assert "Extracted: hansamp_array" in out
+
+
+def test_run_without_netlists_fails(tmp_path, capsys):
+    for crossing in ["cold", "hot"]:
+        write_run(tmp_path / "runs", crossing, [line("bandwidth", "300", "met on the schematic"),
+                                                line("droop", "1", "met on the schematic")])
+    for path in (tmp_path / "runs" / "hot" / "netlists").iterdir():
+        path.unlink()
+    code, out = run_main(tmp_path, capsys)
+    assert code == 1
+    assert "hot: no run" in out
 
 
 def test_miss_in_either_crossing_fails(tmp_path, capsys):
