@@ -80,18 +80,22 @@ crossed: venv gds
 
 # drawn array; the kit's PCells need KLAYOUT_PATH and a Python with the klayout module
 KLAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python with the klayout module))
-KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# The kit's PCell library writes its preprocessed modules to the temporary folder and deletes
+# them again, so two builds side by side (planted faults) each get their own folder.
+KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(abspath build/tmp)
 
 .PHONY: gds layout
 
 gds:
 	@echo "== drawing build/gds/hansamp_array.gds with layout/hansamp_array.py (a few seconds)"
+	mkdir -p build/tmp
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/hansamp_array.py
 
 # DRC, LVS, extraction and the droop row of the drawn array, then its picture
 layout: gds venv
 	@echo "== signoff run signoff/hansamp_array.toml: DRC, LVS, extraction and the droop bench at ff_hot (about 3 min)"
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/hansamp_array.toml
+	mkdir -p build/tmp
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) scripts/plot_layout.py build/gds/hansamp_array.gds doc/hansamp_array.png
 
 clean:

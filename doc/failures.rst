@@ -245,3 +245,10 @@ Schematic-only fault on a drawn cell
    draws the same slip (the PMOS switch gate joined in poly to the NMOS
    switch gate, on track) and sits in the array's configuration, where it
    passes DRC and LVS and raises droop to 197 mV at ff_hot.
+
+Two layout builds side by side
+   In CI the two planted layout faults were built at the same time, and one
+   build stopped in the kit's PCell library: it writes its preprocessed
+   modules to the temporary folder under fixed names and deletes them after
+   import, so the other build had deleted the file first. ``make gds`` now
+   gives each copy of the project its own temporary folder (build/tmp).
