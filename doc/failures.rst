@@ -252,3 +252,14 @@ Two layout builds side by side
    modules to the temporary folder under fixed names and deletes them after
    import, so the other build had deleted the file first. ``make gds`` now
    gives each copy of the project its own temporary folder (build/tmp).
+
+Ring start inside the running window
+   In CI the worst of 20 samples at tt read 9.10 ps, against 6.2 ps at the
+   slow corners. In samples 3 and 7 one cell alone, cell 1, lay 38 and 48 ps
+   off the grid. The strobes bench takes each cell's first turn-off after
+   3.3 ns, and at tt the ring starts near 2.9 ns, so cell 1's instant is the
+   second edge after the start, before the ring has settled. A record never
+   holds such an edge, because the controller keeps its trigger cleared for
+   five 250 MHz clocks after arming. Starting the running window at 4.3 ns,
+   one edge of margin before the first stop at every corner, is the fix; it
+   is not yet made or run.

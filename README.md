@@ -26,70 +26,86 @@ strobes), carried to 1.2 V sg13_lv devices. The channel runs from 1.08 to
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from
-`signoff run signoff/hansamp.toml` as `make test` runs it in CI, on
-2026-12-19. The worst of the temperatures or mismatch samples is given at each
-corner.
+The figures below come from `.ci/run` (`make test`) on a clean clone of
+commit fd9d5a0 with an empty HOME, on 2026-12-20. The array is the extracted
+layout in every row (`signoff/hansamp.toml` gives it its layout key), and
+every other block is its schematic, so each figure is from the schematic
+blocks with the extracted array, except the array's own droop row, which is
+the extracted array alone. Where a row has temperatures or mismatch samples,
+the worst is given.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| bandwidth, sensor current to cell capacitor (MHz) | at least 250 | 390.5 | 284.5 | 264.9 | 412.0 |
-| held-sample INL, 0 to 0.35 mA (%) | at most 1.0 | 0.083 | 0.489 | 0.614 | 0.071 |
-| noise per sample at 70 C, .noise plus kT/C (mV) | at most 0.6 | 0.324 | 0.287 | 0.287 | 0.352 |
-| droop over 4.2 us (mV) | at most 5 | | | | 2.68 |
-| sampling instants against a 500 ps grid, worst of 20 mismatch samples (ps rms) | at most 10 | 5.55 | 9.05 | 8.85 | 4.42 |
-| trigger delay at 10 mV overdrive (ns) | at most 1.2 | 0.734 | 0.809 | 0.896 | 0.700 |
-| supply power while sampling (mW) | at most 12 | 5.92 | | | |
-| record error, whole channel (mV) | at most 4 at tt, 8 elsewhere | 0.329 | 0.442 | 0.659 | 0.367 |
-| TIA phase margin, worst of 0 and 70 C (degrees) | at least 60 | 66.2 | 67.3 | 67.3 | 65.0 |
-| held value after 1 us against 100 us of idle (mV) | at most 1 | 0.0008 | 0.0001 | 0.0008 | 0.0066 |
-| line against its idle level one read period after deselection (mV) | at most 1 | 0.003 | 0.001 | 0.003 | 0.011 |
+| bandwidth, sensor current to cell capacitor (MHz) | at least 250 | 396.6 | 304.2 | 279.2 | 415.9 |
+| held-sample INL, 0 to 0.35 mA (%) | at most 1.0 | 0.067 | 0.657 | 0.500 | 0.156 |
+| noise per sample at 70 C, .noise plus kT/C (mV) | at most 0.6 | 0.303 | 0.282 | 0.282 | 0.335 |
+| droop over a 4.125 us readout and 4.2 us idle (mV) | at most 5 | | | | 3.07 |
+| droop, the extracted array alone (mV) | at most 5 | | | | 3.05 |
+| sampling instants against a 500 ps grid, worst of 20 mismatch samples (ps rms) | at most 10 | 9.10 | 6.22 | 6.16 | 3.00 |
+| trigger delay at 10 mV overdrive (ns) | at most 1.2 | 0.732 | 0.807 | 0.894 | 0.698 |
+| supply power while sampling (mW) | at most 12 | 6.50 | | | |
+| record error, whole channel (mV) | at most 4 at tt, 8 elsewhere | 0.619 | 0.609 | 0.499 | 0.541 |
+| TIA phase margin, worst of 0 and 70 C (degrees) | at least 60 | 65.8 | 67.0 | 67.0 | 64.6 |
+| held value after 1 us against 100 us of idle (mV) | at most 1 | 0.0004 | 0.0001 | 0.0007 | 0.0044 |
+| line against its idle level one read-clock period after deselection (mV) | at most 1 | 0.0003 | 0.0001 | 0.0007 | 0.0028 |
+| pedestal spread, worst of 20 mismatch samples (mV, stretch) | at most 4 | 1.90 | | | |
 
-The model's agreement and SNDR, the controller's bench, reset test and flow,
-and the pedestal spread have no bench yet and stand in `signoff/pending`. The
-last two rows are the project's own, from the array_idle bench. The planted
-fault raised droop to 261 mV, and the run caught it.
+The array's configuration passed DRC (kit deck, 0 errors), LVS (match) and
+its droop row. The held-value and line rows are the project's own, from the array_idle
+bench. The sampling-instant figure at tt comes from one cell:
+in two samples the bench's running window catches the ring's first turn
+after reset for cell 1, 38 and 48 ps off the grid (see `doc/failures.rst`).
+The model's agreement and SNDR and the controller's bench, reset test and
+flow have no bench yet and stand in `signoff/pending`.
 
 ![one record at tt](doc/record_typical.png)
 
-The plot shows one 0.3 mA pulse at tt (`make typical`, schematic): the array
-input trk and the 31 read-out samples, each referred to its capacitor
-through the fitted offset and gain.
+The plot shows one 0.3 mA pulse at tt (`make typical`, an earlier run on the
+schematic array): the array input trk and the 31 read-out samples, each
+referred to its capacitor through the fitted offset and gain.
 
-CI ran in 22 minutes on 8 cores, 1,321 s of it in the specification rows.
-The run times of one ngspice run, on one thread, were:
+CI ran in 62 minutes on 8 cores, while two other simulations shared the
+machine. The wall time of one ngspice run, on one thread with every core
+busy, was:
 
-| Bench | Run time per corner |
-|---|---|
-| channel | 4.0 to 5.0 min |
-| strobes | 59 to 110 s for each of 20 samples, 22 to 30 min a corner on one thread |
-| power | 2.4 min |
-| linearity | 68 to 90 s |
-| trigger | 56 to 114 s |
-| array_idle | 103 to 119 s |
-| loop | 2 to 34 s for each temperature |
-| noise | 5 to 36 s |
-| track_ac | 2 to 8 s |
-| droop | 8 s |
+| Bench | Runs | Run time |
+|---|---|---|
+| strobes | 80 (20 samples at 4 corners) | 120 to 223 s |
+| pedestals | 20 | 293 to 388 s |
+| channel | 4 | 11 to 16 min |
+| power | 1 | 9.5 min |
+| trigger | 4 | 229 to 463 s |
+| linearity | 4 | 212 to 370 s |
+| array_idle | 4 | 273 to 297 s |
+| droop | 1 | 107 s |
+| loop | 8 | 5 to 129 s |
+| track_ac, noise | 4 each | 4 to 30 s |
+| array configuration | DRC, LVS, extraction, droop | 15 s, 5 s, 4 s, 101 s |
 
 ## Getting started
 
 You need ngspice 45 with XSPICE and its Icarus Verilog shim (d_cosim),
 Icarus Verilog 13, Python 3 with venv, GNU make, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run that
+`$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE` (for the
+kit's PCells), Magic and Netgen (which `signoff` runs for LVS and
+extraction), and `signoff`, the project's sign-off command. Only a run that
 ends in SIGNOFF PASS is signed off; any other verdict leaves the design
 open.
 
 ```
 make typical    # the whole channel at tt: one pulse sampled, held, read out, plotted
+make layout     # draw the array, then DRC, LVS, extraction and its droop row
 make test       # measurement tests, then signoff run on each configuration in signoff/
+make corners    # make test's sign-off runs, then the crossed corners of doc/corners.rst
 ```
 
-`make typical` builds the controller for the co-simulation and a Python
-environment in `build/`, runs the channel bench at tt, and writes the plot
-of the record to `doc/record_typical.png`. `make test` is what CI runs
-(`.ci/run`). It prints `signoff/pending`, the list of every limit not yet met
-and every part not yet built, with its reason.
+`make typical` builds the controller for the co-simulation, a Python
+environment and the drawn array in `build/`, runs the channel bench at tt,
+and writes the plot of the record to `doc/record_typical.png`. `make test`
+is what CI runs (`.ci/run`). It draws the array from its script before any
+sign-off run, and prints `signoff/pending`, the list of every limit not yet
+met and every part not yet built, with its reason. `make crossed` runs only
+the crossed corners.
 
 ## Blocks
 
@@ -104,8 +120,8 @@ is included by the benches; the five leaf blocks are the cells that
 | hansamp_trigger | matched NMOS level-shifting followers, a PMOS input pair, four PMOS stages on rppd loads, a mirror stage with steered hysteresis, CMOS output |
 | hansamp_clkgen | self-timed ph1 and ph2 pulses from ck_p and ck_n through matched paths, a run synchroniser of three latches, and hold_b through a replica of the phase path and ring latch |
 | hansamp_ring | 16 static master-slave flip-flops holding one token; reset sets both latches of flip-flop 0 |
-| hansamp_array | 32 hansamp_cell, the line source, and a reference follower that holds the idle line while no cell is selected |
-| hansamp_cell | NAND gate drive (track = q and hold_b), 3 um complementary switch, 145 fF cap_cmim, 10 um by 0.3 um PMOS follower onto the line, NMOS read switch in its drain |
+| hansamp_array | 32 hansamp_cell and a dummy column at each end, the line source, the any-select detector, and a reference follower that holds the idle line while no cell is selected; drawn |
+| hansamp_cell | NAND gate drive (track = q and hold_b), 4 um complementary switch, 145 fF cap_cmim drawn 5.0 um by 19.21 um, 10 um by 0.3 um PMOS follower onto the line, NMOS read switch in its drain |
 
 The controller, `rtl/hansamp_ctrl.sv`, runs on one 250 MHz clock. A rising
 trig sets a catch flop, which is followed by one 250 MHz flop, so a pulse
@@ -156,7 +172,7 @@ signoff sim signoff/hansamp.toml track_ac --corner ss_hot
 | track_ac | bandwidth | AC from the sensor current to a tracking cell's capacitor, DC inputs of 0 and 0.35 mA |
 | linearity | inl | eight DC currents, each held by one cell and read on the line 110 ns after selection |
 | noise | noise | .noise of the front end at the capacitor, plus kT/C, plus the readout at the line; also checks that an rppd makes 4kTR |
-| droop | droop | a sample held at each end of the range while trk sits at the other, 4.2 us |
+| droop | droop | a sample held at each end of the range while trk sits at the other, the worse of 4.2 us idle and a 4.125 us readout of the other 31 cells, which hold the other end |
 | strobes | sample_timing | the 32 switch turn-off instants of a running ring, and the 31 of records stopped on ph1 and on ph2, against a 500 ps grid |
 | trigger | trigger_delay | steps through the TIA's output, thresholds 20 and 150 mV above rest |
 | power | power | supply and bias current while sampling, over two ring turns |
@@ -165,6 +181,7 @@ signoff sim signoff/hansamp.toml track_ac --corner ss_hot
 | devices | none | thresholds against length, switch on-resistance and off-current, follower gate current |
 | clkring | none | hold against a running clock, stop and reset of the ring |
 | array_idle | idle_shift, line_recovery (own rows) | one held value read after 1 us and 100 us of idle, and the line's return to its idle level |
+| pedestals | pedestal_spread (stretch) | a constant 0.175 mA sampled by the running ring, stopped, and all cells read at 8 MHz; rms of the 31 record cells about their mean |
 
 The channel bench runs the controller in ngspice's d_cosim with Icarus
 Verilog, behind bridges with 100 ps edges and kit standard-cell buffers. Its
@@ -182,14 +199,43 @@ sampled.
 Noise is an estimate from .noise plus kT/C, because ngspice has no periodic
 noise analysis and its devices are silent in transient.
 
-## Planted fault
+## Layout
 
-`tests/faults/switch_pmos_gate.patch` is a deliberate test bug: the PMOS half
-of the sampling switch takes its gate from track instead of track_b. `signoff`
-plants it in a copy of the project and expects the droop row to fail.
+`layout/hansamp_array.py` draws the array with the kit's PCells and writes
+`build/gds/hansamp_array.gds` (`make gds`). One column is drawn and stepped
+34 times at a 7.5 um pitch, in folded order (cells 0, 31, 1, 30, ..., 15, 16)
+with a dummy column at each end, so that the ring abutting beneath closes
+with no strobe longer than two pitches. In each column q and rsel enter at
+the bottom edge, the gate drive and switch sit above them, then the
+capacitor, then the follower and read switch. trk, hold_b, out, vdd and the
+detector node run across the row in Metal3, vss in Metal5, and hold_b is fed
+at the middle of the row. The line source, detector and reference follower
+sit beyond the right end. The row is 288.6 um by 38.6 um.
+
+![the drawn array](doc/hansamp_array.png)
+
+`signoff/hansamp_array.toml` holds the drawn array to the kit's DRC, to LVS
+against `circuits/hansamp_array.sp`, and to the droop row on the extracted
+netlist alone (`benches/array_droop.sp`, trk through 57 Ohm, the TIA
+follower's output impedance at ff_hot). `signoff/hansamp.toml` simulates the
+extracted array in every row. Magic extracts no n-well capacitance, so the
+followers' well on the line stands as a 250 fF estimate outside the array, in
+`hansamp_channel` and in every bench that loads the line. The picture above
+comes from `scripts/plot_layout.py` on the built GDS.
+
+## Planted faults
+
+Each fault is a patch that `signoff` applies to a copy of the project, and
+each patch's first lines say that it is a deliberate test bug.
+
+| Patch | Slip | Configuration | Caught by |
+|---|---|---|---|
+| `tests/faults/switch_pmos_gate.patch` | the PMOS half of the sampling switch takes its gate from track instead of track_b, in the cell netlist and in the drawing | `signoff/hansamp_array.toml` | droop row |
+| `tests/faults/held_via_missing.patch` | the via from each held plate to its follower gate is left out of the drawing | `signoff/hansamp_array.toml` | lvs |
 
 ## Documents
 
-- `doc/design_notes.rst`: device figures and the level table derived from them.
+- `doc/design_notes.rst`: device figures, the level table derived from them, the strobes bench's tolerance and the benches' operating points.
 - `doc/design_review.rst`: the findings of the plan's review and what covers each.
 - `doc/failures.rst`: design failures met, with cause and fix.
+- `doc/corners.rst`: the crossed corners, run outside CI by `make corners`.
