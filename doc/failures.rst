@@ -263,3 +263,17 @@ Ring start inside the running window
    five 250 MHz clocks after arming. Starting the running window at 4.3 ns,
    one edge of margin before the first stop at every corner, is the fix; it
    is not yet made or run.
+
+Crossed corners
+---------------
+
+trk coupled into every held node
+   At the crossed corners the first droop bench (held node read at 21 ns, trk
+   moved to the other end of the range at 31 ns) read 6.09 mV at ff_low_hot
+   and 5.65 mV at ff_wcs_hot, and 5.87 mV at ff_hot when run outside CI.
+   About 2.8 mV of each was a step as trk moved, cold as well as hot (2.9 mV
+   at ff_high_cold), and 0.0 mV with the array's schematic. The extraction
+   puts 2.07 fF between trk and every held node, 1.2% of the node. The step
+   goes back when trk does, so at a read it is a gain error of about 1.2% and
+   not droop. The readout droop bench compares the held node only after trk
+   has returned, and reads 3.35 mV at ff_low_hot.
