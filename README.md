@@ -26,8 +26,9 @@ strobes), carried to 1.2 V sg13_lv devices. The channel runs from 1.08 to
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`) on a clean clone of
-commit fd9d5a0 with an empty HOME, on 2026-12-20. The array is the extracted
+The figures below come from `.ci/run` (`make test`) on clean clones of
+commits fd9d5a0 and 7f51281 with an empty HOME, on 2026-12-20; the two runs
+gave the same figures. The array is the extracted
 layout in every row (`signoff/hansamp.toml` gives it its layout key), and
 every other block is its schematic, so each figure is from the schematic
 blocks with the extracted array, except the array's own droop row, which is
@@ -64,8 +65,9 @@ The plot shows one 0.3 mA pulse at tt (`make typical`, an earlier run on the
 schematic array): the array input trk and the 31 read-out samples, each
 referred to its capacitor through the fitted offset and gain.
 
-CI ran in 62 minutes on 8 cores, while two other simulations shared the
-machine. The wall time of one ngspice run, on one thread with every core
+CI ran in 61 minutes on 8 cores (7f51281; 62 minutes for fd9d5a0, while two
+other simulations shared the machine). The array's configuration ended in
+SIGNOFF PASS, with both planted faults caught. The wall time of one ngspice run, on one thread with every core
 busy, was:
 
 | Bench | Runs | Run time |
