@@ -11,7 +11,7 @@ CROSSED_JOBS ?= 2
 CROSSED_OUT ?= build/corners
 CROSSINGS ?=
 
-.PHONY: all rtl venv typical devices unit test signoff corners crossed clean
+.PHONY: all rtl venv typical devices unit test signoff corners crossed model flow clean
 
 all: rtl
 
@@ -58,6 +58,17 @@ signoff: rtl venv gds
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: unit signoff
+
+# model fitted at every corner from block runs, against a short transistor run of the same pulse
+model: venv gds
+	@echo "== make model: the model bench at tt, ss_cold, ss_hot and ff_hot, 4 at a time (about 15 min)"
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) model -j 4 --out build/model
+	$(VPY) scripts/model_table.py build/model/spec
+
+# controller through the stock OpenROAD flow, judged at the slow and fast corners
+flow: venv
+	@echo "== make flow: hansamp_ctrl through the stock OpenROAD flow on ihp-sg13g2, then STA at the slow and fast corners with 5% derate (about 5 min on 2 cores)"
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) flow --out build/flow/sim
 
 # locked corners of every configuration, then the crossed corners
 corners: rtl venv

@@ -1,0 +1,65 @@
+hansamp model fit, TIA and follower transfer and the comparator
+
+* supply and bias currents
+vsup vdd 0 {vdd}
+itia vdd ib_tia 100u
+isf vdd ib_sf 50u
+icmp vdd ib_cmp 50u
+iread vdd ib_read 20u
+
+* sensor, 2 pF with the current leaving in
+csensor in 0 2p
+isensor in 0 dc 0 ac 1
+* comparator stimulus: a slow triangle for both switching levels, then a step for the delay
+istep in 0 pwl(0 0 10n 0 110n 60u 210n 0 300n 0 300.1n 40u)
+
+* front end and comparator, with the wire estimates of the channel
+xtia in tia_out trk ib_tia ib_sf vdd 0 hansamp_tia
+xcmp tia_out vth trig ib_cmp vdd 0 hansamp_trigger
+vvth vth_source 0 0.5
+rvth vth_source vth 1k
+cw_tia tia_out 0 20f
+cw_trk trk 0 30f
+ctrig trig 0 5f
+
+* array in track mode, cells 0 and 1 tracking, no cell read
+vq vdd qon 0
+xa trk vdd out ib_read vdd 0
++ qon qon 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ hansamp_array
+cline out 0 2p
+* followers' n-well on the line, which the extraction leaves out (765 um2, 541 um of edge, kit n-well diode)
+cwell out 0 250f
+
+.control
+set wr_vecnames
+set wr_singlescale
+save tia_out trk xa.x0_held trig vth
+
+* static transfer over the range and a little beyond
+dc isensor 0 0.4m 0.01m
+wrdata tia_dc.txt v(tia_out) v(trk) v(xa.x0_held)
+
+* comparator threshold 30 mV above rest, set here while the sweep's vectors are current
+let rest = v(tia_out)[0]
+let vth_level = rest + 0.03
+alter vvth dc = $&vth_level
+print rest
+
+* small-signal transfer at mid-range
+alter isensor dc = 0.15m
+ac dec 40 1meg 10g
+let trk_re = real(v(trk))
+let trk_im = imag(v(trk))
+let held_re = real(v(xa.x0_held))
+let held_im = imag(v(xa.x0_held))
+wrdata tia_ac.txt trk_re trk_im held_re held_im
+
+* comparator transient
+alter isensor dc = 0
+alter isensor ac = 0
+tran 20p 320n 0 100p
+wrdata tia_tran.txt v(tia_out) v(vth) v(trig)
+.endc
+.end

@@ -1,0 +1,460 @@
+// hansamp channel, real-number model
+
+`timescale 1ns / 1fs
+
+module hansamp_model (
+    input  real         i_sensor,
+    input  real         vth,
+    input  logic        ck_p,
+    input  logic        ck_n,
+    input  logic        run,
+    input  logic        ring_reset,
+    input  logic [31:0] rsel,
+    output logic [31:0] q,
+    output logic        trig,
+    output real         out,
+    output real         tia_out
+);
+
+    localparam int CELLS = 32;
+    localparam int MAX_PARAM_LINES = 256;
+    localparam real NS_PER_S = 1.0e9;
+    localparam real PI = 3.141592653589793;
+    localparam real BOLTZMANN_J_PER_K = 1.380649e-23;
+    localparam real TRACK_STEP_S = 5.0e-12;
+    localparam real IDLE_STEP_S = 100.0e-12;
+    localparam logic [CELLS-1:0] TOKEN_AT_ZERO = 32'h0000_0003;
+    localparam logic [CELLS-1:0] MASTERS = 32'h5555_5555;
+
+    // fitted parameters
+    real tia_rest_v, tia_rt_ohm, tia_k2_v_per_a2, tia_k3_v_per_a3, tia_f0_hz, tia_q;
+    real fol_shift_v, fol_gain, fol_k2_per_v;
+    real cell_tau_s, cell_cap_f, temp_k, droop_a_v_per_s, droop_b_per_s;
+    real read_gain, read_offset_v, line_idle_v;
+    real strobe_delay_s, hold_delay_s, trig_delay_s, trig_hyst_v;
+    real skew_s [CELLS];
+    integer seed;
+    bit params_loaded;
+
+    // parameter file as read
+    string file_name [MAX_PARAM_LINES];
+    real file_value [MAX_PARAM_LINES];
+    bit file_used [MAX_PARAM_LINES];
+    int file_lines;
+
+    // front end: filtered current, its slope, and the sensor current held since the last update
+    real filtered_a, slope_a_per_s, held_input_a, state_time_s, trk_v;
+    real w0_rad_per_s, sigma_per_s, beta_sq_per_s2, beta_per_s;
+    real filter_step_s, filter_cosine, filter_sine_s, filter_decay;
+    bit comparator_high;
+
+    // cells: capacitor voltage at cap_time_s, switch state, samples taken
+    real cap_v [CELLS];
+    real cap_time_s [CELLS];
+    bit [CELLS-1:0] switch_on;
+    int read_j = -1;
+    int tracking [CELLS];
+    int tracking_count;
+    int unsigned sample_count [CELLS];
+
+    // clock generator and ring
+    bit run_n1, run_n2, enable_1, run_p1, run_p2, enable_2;
+    bit hold = 1'b1;
+    bit hold_gate = 1'b1;
+    bit [CELLS-1:0] strobe = TOKEN_AT_ZERO;
+
+    // start with the token in flip-flop 0
+    initial begin
+        q = TOKEN_AT_ZERO;
+        trig = 1'b0;
+    end
+
+    // drop a trailing comment
+    function automatic string strip_comment(string line);
+        for (int i = 0; i < line.len(); i++)
+            if (line[i] == "#")
+                return line.substr(0, i - 1);
+        return line;
+    endfunction
+
+    // read name and value pairs
+    task automatic read_param_file;
+        string path, line, name, extra;
+        real value;
+        int fd, fields, line_number;
+        if (!$value$plusargs("model_params=%s", path))
+            $fatal(1, "hansamp_model: no +model_params=PATH given");
+        fd = $fopen(path, "r");
+        if (fd == 0)
+            $fatal(1, "hansamp_model: cannot open parameter file %s", path);
+        line_number = 0;
+        while ($fgets(line, fd) > 0) begin
+            line_number++;
+            fields = $sscanf(strip_comment(line), "%s %g %s", name, value, extra);
+            if (fields <= 0)
+                continue;
+            if (fields != 2)
+                $fatal(1, "hansamp_model: %s line %0d not understood: %s", path, line_number, line);
+            for (int i = 0; i < file_lines; i++)
+                if (file_name[i] == name)
+                    $fatal(1, "hansamp_model: %s line %0d repeats %s", path, line_number, name);
+            if (file_lines == MAX_PARAM_LINES)
+                $fatal(1, "hansamp_model: %s has more than %0d parameters", path, MAX_PARAM_LINES);
+            file_name[file_lines] = name;
+            file_value[file_lines] = value;
+            file_lines++;
+        end
+        $fclose(fd);
+    endtask
+
+    // take one named value
+    function automatic real param(string name);
+        for (int i = 0; i < file_lines; i++)
+            if (file_name[i] == name) begin
+                file_used[i] = 1'b1;
+                return file_value[i];
+            end
+        $fatal(1, "hansamp_model: parameter %s missing from the parameter file", name);
+        return 0.0;
+    endfunction
+
+    // refuse names the model does not know
+    task automatic reject_unknown_params;
+        for (int i = 0; i < file_lines; i++)
+            if (!file_used[i])
+                $fatal(1, "hansamp_model: unknown parameter %s", file_name[i]);
+    endtask
+
+    // convert the filtered current to tia_out
+    function real tia_static_v(real current_a);
+        return tia_rest_v + current_a * (tia_rt_ohm + current_a * (tia_k2_v_per_a2 + current_a * tia_k3_v_per_a3));
+    endfunction
+
+    // shift tia_out onto trk
+    function real follower_v(real tia_v);
+        real swing_v;
+        swing_v = tia_v - tia_rest_v;
+        return tia_rest_v - fol_shift_v + swing_v * (fol_gain + fol_k2_per_v * swing_v);
+    endfunction
+
+    // place the TIA poles at -sigma +- beta, beta real or imaginary
+    task set_filter_poles;
+        w0_rad_per_s = 2.0 * PI * tia_f0_hz;
+        sigma_per_s = w0_rad_per_s / (2.0 * tia_q);
+        beta_sq_per_s2 = sigma_per_s * sigma_per_s - w0_rad_per_s * w0_rad_per_s;
+        beta_per_s = $sqrt(beta_sq_per_s2 < 0.0 ? -beta_sq_per_s2 : beta_sq_per_s2);
+        filter_step_s = -1.0;
+    endtask
+
+    // compute the terms of one step length
+    task set_filter_step(real step_s);
+        if (beta_sq_per_s2 > 0.0) begin
+            filter_cosine = $cosh(beta_per_s * step_s);
+            filter_sine_s = $sinh(beta_per_s * step_s) / beta_per_s;
+        end else if (beta_sq_per_s2 < 0.0) begin
+            filter_cosine = $cos(beta_per_s * step_s);
+            filter_sine_s = $sin(beta_per_s * step_s) / beta_per_s;
+        end else begin
+            filter_cosine = 1.0;
+            filter_sine_s = step_s;
+        end
+        filter_decay = $exp(-sigma_per_s * step_s);
+        filter_step_s = step_s;
+    endtask
+
+    // advance the two-pole filter, exact for a held input
+    task advance_filter(real step_s);
+        real error_a;
+        if (step_s != filter_step_s)
+            set_filter_step(step_s);
+        error_a = filtered_a - held_input_a;
+        filtered_a = held_input_a + filter_decay
+            * (error_a * filter_cosine + (slope_a_per_s + sigma_per_s * error_a) * filter_sine_s);
+        slope_a_per_s = filter_decay * (slope_a_per_s * filter_cosine
+            - (sigma_per_s * slope_a_per_s + w0_rad_per_s * w0_rad_per_s * error_a) * filter_sine_s);
+    endtask
+
+    // follow trk through the switch, trk linear over the step
+    function real track_v(real start_v, real trk_start_v, real trk_end_v, real step_s);
+        real decay, trk_rate_v_per_s;
+        decay = $exp(-step_s / cell_tau_s);
+        trk_rate_v_per_s = (trk_end_v - trk_start_v) / step_s;
+        return trk_end_v + (start_v - trk_start_v) * decay - trk_rate_v_per_s * cell_tau_s * (1.0 - decay);
+    endfunction
+
+    // droop the held charge
+    function real droop_v(real start_v, real held_s);
+        real growth;
+        if (droop_b_per_s == 0.0)
+            return start_v + droop_a_v_per_s * held_s;
+        growth = $exp(droop_b_per_s * held_s);
+        return start_v * growth + droop_a_v_per_s * (growth - 1.0) / droop_b_per_s;
+    endfunction
+
+    // draw the kT/C noise
+    function real ktc_noise_v();
+        return $sqrt(BOLTZMANN_J_PER_K * temp_k / cell_cap_f) * $dist_normal(seed, 0, 1000000) * 1.0e-6;
+    endfunction
+
+    // evaluate one capacitor
+    function real cap_at_v(int j, real time_s);
+        if (switch_on[j])
+            return cap_v[j];
+        return droop_v(cap_v[j], time_s - cap_time_s[j]);
+    endfunction
+
+    // drive the readout line
+    // With several cells selected, the follower with the lowest gate takes the line source's
+    // current, so the lowest capacitor sets the line.
+    function real line_v(real time_s);
+        bit selected;
+        real lowest_v, cell_v;
+        if (read_j >= 0)
+            return read_offset_v + read_gain * cap_at_v(read_j, time_s);
+        selected = 1'b0;
+        lowest_v = 0.0;
+        for (int j = 0; j < CELLS; j++)
+            if (rsel[j] === 1'b1) begin
+                cell_v = cap_at_v(j, time_s);
+                if (!selected || cell_v < lowest_v)
+                    lowest_v = cell_v;
+                selected = 1'b1;
+            end
+        return selected ? read_offset_v + read_gain * lowest_v : line_idle_v;
+    endfunction
+
+    // find the single selected cell
+    function int single_selection;
+        single_selection = -1;
+        if ($countones(rsel) == 1)
+            for (int j = 0; j < CELLS; j++)
+                if (rsel[j] === 1'b1)
+                    single_selection = j;
+    endfunction
+
+    // compare tia_out with vth, the crossing placed within the step
+    task compare_threshold(real start_v, real step_s);
+        real level_v, fraction, delay_s;
+        if (comparator_high ? tia_out >= vth - trig_hyst_v : tia_out < vth)
+            return;
+        level_v = comparator_high ? vth - trig_hyst_v : vth;
+        fraction = (tia_out == start_v) ? 1.0 : (level_v - start_v) / (tia_out - start_v);
+        fraction = fraction < 0.0 ? 0.0 : (fraction > 1.0 ? 1.0 : fraction);
+        delay_s = trig_delay_s - (1.0 - fraction) * step_s;
+        delay_s = delay_s < 0.0 ? 0.0 : delay_s;
+        comparator_high = !comparator_high;
+        trig <= #(delay_s * NS_PER_S) comparator_high;
+    endtask
+
+    // advance the front end and every tracking cell to now
+    task advance;
+        real now_s, step_s, trk_start_v, tia_start_v;
+        now_s = $realtime / NS_PER_S;
+        step_s = now_s - state_time_s;
+        if (step_s > 0.0) begin
+            trk_start_v = trk_v;
+            tia_start_v = tia_out;
+            advance_filter(step_s);
+            tia_out = tia_static_v(filtered_a);
+            trk_v = follower_v(tia_out);
+            for (int i = 0; i < tracking_count; i++) begin
+                cap_v[tracking[i]] = track_v(cap_v[tracking[i]], trk_start_v, trk_v, step_s);
+                cap_time_s[tracking[i]] = now_s;
+            end
+            compare_threshold(tia_start_v, step_s);
+            state_time_s = now_s;
+        end
+        held_input_a = i_sensor;
+    endtask
+
+    // open or close one cell's switch
+    task set_switch(int j, bit closed);
+        if (closed == switch_on[j])
+            return;
+        advance();
+        if (closed) begin
+            cap_v[j] = cap_at_v(j, state_time_s);
+            tracking[tracking_count] = j;
+            tracking_count++;
+        end else begin
+            cap_v[j] = cap_v[j] + ktc_noise_v();
+            for (int i = 0; i < tracking_count; i++)
+                if (tracking[i] == j)
+                    tracking[i] = tracking[tracking_count - 1];
+            tracking_count--;
+        end
+        cap_time_s[j] = state_time_s;
+        switch_on[j] = closed;
+        if (!closed)
+            sample_count[j]++;
+    endtask
+
+    // settle every node at the present sensor current
+    task settle;
+        held_input_a = i_sensor;
+        filtered_a = i_sensor;
+        slope_a_per_s = 0.0;
+        state_time_s = $realtime / NS_PER_S;
+        tia_out = tia_static_v(filtered_a);
+        trk_v = follower_v(tia_out);
+        for (int j = 0; j < CELLS; j++) begin
+            cap_v[j] = trk_v;
+            cap_time_s[j] = state_time_s;
+        end
+        comparator_high = 1'b0;
+        read_j = single_selection();
+        out = line_v(state_time_s);
+    endtask
+
+    // load the parameters and settle at the present input
+    initial begin
+        read_param_file();
+        tia_rest_v = param("tia_rest_v");
+        tia_rt_ohm = param("tia_rt_ohm");
+        tia_k2_v_per_a2 = param("tia_k2_v_per_a2");
+        tia_k3_v_per_a3 = param("tia_k3_v_per_a3");
+        tia_f0_hz = param("tia_f0_hz");
+        tia_q = param("tia_q");
+        fol_shift_v = param("fol_shift_v");
+        fol_gain = param("fol_gain");
+        fol_k2_per_v = param("fol_k2_per_v");
+        cell_tau_s = param("cell_tau_s");
+        cell_cap_f = param("cell_cap_f");
+        temp_k = param("temp_k");
+        droop_a_v_per_s = param("droop_a_v_per_s");
+        droop_b_per_s = param("droop_b_per_s");
+        read_gain = param("read_gain");
+        read_offset_v = param("read_offset_v");
+        line_idle_v = param("line_idle_v");
+        strobe_delay_s = param("strobe_delay_s");
+        for (int j = 0; j < CELLS; j++)
+            skew_s[j] = param($sformatf("skew_s_%0d", j));
+        hold_delay_s = param("hold_delay_s");
+        trig_delay_s = param("trig_delay_s");
+        trig_hyst_v = param("trig_hyst_v");
+        reject_unknown_params();
+        if (!$value$plusargs("model_seed=%d", seed))
+            $fatal(1, "hansamp_model: no +model_seed=N given");
+
+        // check the values that divide or delay
+        if (tia_f0_hz <= 0.0 || tia_q <= 0.0 || cell_tau_s <= 0.0 || cell_cap_f <= 0.0 || temp_k < 0.0)
+            $fatal(1, "hansamp_model: tia_f0_hz, tia_q, cell_tau_s and cell_cap_f must be positive, temp_k not negative");
+        if (hold_delay_s < 0.0 || trig_delay_s < 0.0 || trig_hyst_v < 0.0)
+            $fatal(1, "hansamp_model: hold_delay_s, trig_delay_s and trig_hyst_v must not be negative");
+        for (int j = 0; j < CELLS; j++)
+            if (strobe_delay_s + skew_s[j] < 0.0)
+                $fatal(1, "hansamp_model: strobe_delay_s + skew_s_%0d is negative", j);
+
+        set_filter_poles();
+        settle();
+        params_loaded = 1'b1;
+    end
+
+    // step the front end every 100 ps
+    always begin
+        wait (params_loaded);
+        #(IDLE_STEP_S * NS_PER_S);
+        advance();
+        if (rsel != '0)
+            out = line_v(state_time_s);
+    end
+
+    // step every 5 ps while a cell tracks
+    always begin
+        wait (switch_on != '0);
+        #(TRACK_STEP_S * NS_PER_S);
+        advance();
+    end
+
+    // hold the sensor current between changes
+    always @(i_sensor)
+        if (params_loaded && $realtime == 0)
+            settle();
+        else if (params_loaded)
+            advance();
+
+    // update the line on a new selection
+    always @(rsel)
+        if (params_loaded) begin
+            advance();
+            read_j = single_selection();
+            out = line_v(state_time_s);
+        end
+
+    // synchronise run into the phase enables
+    // As in hansamp_clkgen, en1 passes latches open on ck_n, ck_p and ck_n high, and en2
+    // latches open on ck_p, ck_n and ck_p high. ck_n is taken as the complement of ck_p, so
+    // that each latch opens on one level of ck_p and simultaneous clock events cannot race.
+    // A ck_p rise is therefore live exactly when run was high at the previous ck_p rise, and
+    // a ck_n rise when run was high at the previous ck_n rise.
+    always @(ck_p or run)
+        if (ck_p === 1'b1) begin
+            run_n2 = run_n1;
+            run_p1 = run;
+            enable_2 = run_p2;
+        end else begin
+            run_n1 = run;
+            enable_1 = run_n2;
+            run_p2 = run_p1;
+        end
+
+    // move the token one latch, or hold the ring instead
+    // Masters are the even latches (q[2k], flip-flop k) and load on ph1, slaves the odd ones
+    // (q[2k+1]) and load on ph2, each from the latch before it, so every phase edge sets the
+    // next latch and clears the older of the two that were high. Cell j hangs on q[j].
+    task move_token(logic [CELLS-1:0] loading);
+        if (ring_reset)
+            q = TOKEN_AT_ZERO;
+        else
+            q = (q & ~loading) | ({q[CELLS-2:0], q[CELLS-1]} & loading);
+    endtask
+
+    // hold at the first gated phase edge
+    // hold_b falls at the edge that a stopped enable gates out, and every switch opens
+    // hold_delay_s later. The ring keeps the two latches that were high, and the newer one is
+    // the stop position. The older one's cell samples at hold, on the grid, and the newer
+    // one's after only 0.5 ns of tracking.
+    task hold_ring;
+        if (!hold) begin
+            hold = 1'b1;
+            hold_gate <= #(hold_delay_s * NS_PER_S) 1'b1;
+        end
+    endtask
+
+    // move on ph1 and ph2, or hold
+    always @(posedge ck_p)
+        if (enable_1)
+            move_token(MASTERS);
+        else
+            hold_ring();
+
+    always @(posedge ck_n)
+        if (enable_2)
+            move_token(~MASTERS);
+        else
+            hold_ring();
+
+    // release hold once both enables are high
+    always @(enable_1 or enable_2)
+        if (enable_1 && enable_2 && hold) begin
+            hold = 1'b0;
+            hold_gate <= #(hold_delay_s * NS_PER_S) 1'b0;
+        end
+
+    // load the token into flip-flop 0 (both latches) and clear the rest
+    always @(posedge ring_reset)
+        q = TOKEN_AT_ZERO;
+
+    for (genvar j = 0; j < CELLS; j++) begin : cell_drive
+        // delay each strobe to its own switch instant
+        // The switch closes after the same delay as it opens, which only moves the start of
+        // tracking.
+        always @(q[j])
+            strobe[j] <= #((strobe_delay_s + skew_s[j]) * NS_PER_S) q[j];
+
+        // track while the strobe is high and hold is low
+        always @(strobe[j] or hold_gate)
+            set_switch(j, strobe[j] && !hold_gate);
+    end
+
+endmodule

@@ -1,0 +1,550 @@
+# hansamp model bench
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+MODEL_SOURCES = [ROOT / "model" / "hansamp_model.sv", ROOT / "model" / "hansamp_model_tb.sv"]
+BOLTZMANN = 1.380649e-23
+CELLS = 32
+PULSE_AMPLITUDE = 0.3e-3
+SLOT = 125e-9
+CLOCK_FIRST_RISE = 0.52e-9
+RUN_RISE = 1.1e-9
+RESET_FALL = 0.85e-9
+
+
+class BenchError(Exception):
+    pass
+
+
+def log(message):
+    print(f"model bench: {message}", flush=True)
+
+
+# ngspice runs
+
+def write_deck(folder, name, header, netlist, params=None, channel=False):
+    body = (DECKS / f"{name}.sp").read_text().split("\n")
+    lines = [body[0], f".include {header}", f".include {netlist}"]
+    if channel:
+        lines.append(f".include {ROOT / 'circuits' / 'hansamp_channel.sp'}")
+    for key, value in (params or {}).items():
+        lines.append(f".param {key}={value}")
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines + body[1:]))
+    return path
+
+
+SPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                         r"no such command|Unable to open|^Undefined parameter", re.M)
+
+
+def run_spice(folder, deck, minutes=30):
+    start = time.time()
+    log(f"ngspice {deck.name} in {folder}")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{deck.name} ran past {minutes} minutes") from error
+    text = result.stdout + result.stderr
+    (folder / f"{deck.stem}.log").write_text(text)
+    if result.returncode != 0 or SPICE_ERROR.search(text):
+        found = SPICE_ERROR.search(text)
+        raise BenchError(f"{deck.name} failed: {found.group(0) if found else 'exit ' + str(result.returncode)}")
+    log(f"{deck.name} took {time.time() - start:.0f} s")
+    return text
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if not rows or any(len(row) != len(names) for row in rows):
+        raise BenchError(f"{path.name} is empty or ragged")
+    data = np.array(rows, dtype=float)
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def printed(text, name):
+    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", text, re.M)
+    if not found:
+        raise BenchError(f"no value of {name} in the log")
+    return float(found[-1])
+
+
+# static and small-signal fits
+
+def fit_static(table):
+    current = table[table_keys(table)[0]]
+    tia = table["v(tia_out)"]
+    trk = table["v(trk)"]
+    inside = current <= 0.35e-3 + 1e-9
+    coefficients = np.polyfit(current[inside], tia[inside], 3)
+    k3, k2, rt, rest = coefficients
+    swing = tia[inside] - rest
+    follower = np.polyfit(swing, trk[inside], 2)
+    fol_k2, fol_gain, trk_rest = follower
+    return {
+        "tia_rest_v": rest, "tia_rt_ohm": rt, "tia_k2_v_per_a2": k2, "tia_k3_v_per_a3": k3,
+        "fol_shift_v": rest - trk_rest, "fol_gain": fol_gain, "fol_k2_per_v": fol_k2,
+    }
+
+
+def table_keys(table):
+    return list(table.keys())
+
+
+def two_pole(frequency, f0, q):
+    s = 1j * frequency / f0
+    return 1.0 / (1.0 + s / q + s * s)
+
+
+def fit_two_pole(frequency, response):
+    """f0 and q of the two-pole low pass that best matches a response, with its gain fitted too."""
+    normalised = response / response[0].real
+    band = frequency <= 2e9
+
+    def residual(params):
+        error = normalised[band] - params[0] * two_pole(frequency[band], *params[1:])
+        return np.concatenate([error.real, error.imag])
+
+    start = [1.0, frequency[np.argmin(np.abs(np.abs(normalised) - 0.707))], 0.7]
+    result = optimize.least_squares(residual, start, bounds=([0.5, 1e6, 0.1], [2.0, 1e11, 5.0]),
+                                    x_scale=[1.0, 1e8, 1.0])
+    if not result.success:
+        raise BenchError("the two-pole fit did not converge")
+    return result.x[1:]
+
+
+def fit_one_pole(frequency, response):
+    """Time constant of the first-order low pass that best matches a response, with its gain fitted too."""
+    normalised = response / response[0].real
+    band = frequency <= 2e9
+
+    def residual(params):
+        error = normalised[band] - params[0] / (1.0 + 2j * math.pi * frequency[band] * params[1])
+        return np.concatenate([error.real, error.imag])
+
+    result = optimize.least_squares(residual, [1.0, 30e-12], bounds=([0.5, 1e-14], [2.0, 1e-8]),
+                                    x_scale=[1.0, 1e-11])
+    if not result.success:
+        raise BenchError("the cell's one-pole fit did not converge")
+    return result.x[1]
+
+
+def fit_dynamics(table):
+    frequency = table[table_keys(table)[0]]
+    trk = table["trk_re"] + 1j * table["trk_im"]
+    held = table["held_re"] + 1j * table["held_im"]
+    f0, q = fit_two_pole(frequency, trk)
+    tau = fit_one_pole(frequency, held / trk)
+    return {"tia_f0_hz": f0, "tia_q": q, "cell_tau_s": tau}
+
+
+# comparator
+
+def crossings(t, v, level, rising):
+    above = v > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def fit_comparator(table, vdd):
+    t = table[table_keys(table)[0]]
+    tia = table["v(tia_out)"]
+    vth = table["v(vth)"]
+    trig = table["v(trig)"]
+    rises = crossings(t, trig, vdd / 2, True)
+    falls = crossings(t, trig, vdd / 2, False)
+    slow_rise = rises[(rises > 10e-9) & (rises < 110e-9)]
+    slow_fall = falls[(falls > 110e-9) & (falls < 210e-9)]
+    step_rise = rises[rises > 300e-9]
+    if len(slow_rise) != 1 or len(slow_fall) != 1 or len(step_rise) != 1:
+        raise BenchError(f"the comparator switched {len(rises)} times up and {len(falls)} times down, "
+                         "not once in each part of its stimulus")
+    level_up = np.interp(slow_rise[0], t, tia)
+    level_down = np.interp(slow_fall[0], t, tia)
+    threshold = vth[-1]
+    crossing = crossings(t[t > 300e-9], tia[t > 300e-9] - threshold, 0.0, True)
+    if len(crossing) == 0:
+        raise BenchError("tia_out never crossed the threshold in the step")
+    return {"trig_delay_s": step_rise[0] - crossing[0], "trig_hyst_v": level_up - level_down}
+
+
+# strobes
+
+def fit_strobes(table, vdd, window=(4.3e-9, 20.3e-9)):
+    t = table[table_keys(table)[0]]
+    half = vdd / 2
+    clock = {"ph1": crossings(t, table["v(ck_p)"], half, True),
+             "ph2": crossings(t, table["v(ck_n)"], half, True)}
+    phase = {name: crossings(t, table[f"v({name})"], half, True) for name in ("ph1", "ph2")}
+    events = sorted([(time_, name) for name in phase for time_ in phase[name]])
+    if not events:
+        raise BenchError("no phase pulse in the strobes run")
+
+    def clock_edge(event_time, name):
+        before = clock[name][clock[name] < event_time]
+        if len(before) == 0:
+            raise BenchError(f"a {name} pulse has no clock edge before it")
+        return before[-1]
+
+    delays = []
+    for cell in range(CELLS):
+        falls = crossings(t, table[f"v(xa.x{cell}_track)"], half, False)
+        falls = falls[(falls >= window[0]) & (falls < window[1])]
+        if len(falls) != 1:
+            raise BenchError(f"cell {cell} turned off {len(falls)} times in the running window")
+        earlier = [event for event in events if event[0] < falls[0]]
+        event_time, name = earlier[-1]
+        delay = falls[0] - clock_edge(event_time, name)
+        if not 0 < delay < 1e-9:
+            raise BenchError(f"cell {cell} turned off {delay * 1e12:.0f} ps after its clock edge")
+        delays.append(delay)
+    delays = np.array(delays)
+
+    # hold replaces the first clock edge after the last phase pulse
+    hold = crossings(t, table["v(hold_b)"], half, False)
+    hold = hold[hold > window[1]]
+    if len(hold) == 0:
+        raise BenchError("hold never rose in the strobes run")
+    last_time, last_name = [event for event in events if event[0] < hold[0]][-1]
+    last_edge = clock_edge(last_time, last_name)
+    edges = np.sort(np.concatenate([clock["ph1"], clock["ph2"]]))
+    replaced = edges[edges > last_edge + 100e-12][0]
+    offs = []
+    for cell in range(CELLS):
+        falls = crossings(t, table[f"v(xa.x{cell}_track)"], half, False)
+        offs += list(falls[(falls > hold[0] - 300e-12) & (falls < hold[0] + 500e-12)])
+    if not offs:
+        raise BenchError("no cell turned off at hold")
+    params = {"strobe_delay_s": float(np.mean(delays)), "hold_delay_s": float(np.max(offs) - replaced)}
+    for cell in range(CELLS):
+        params[f"skew_s_{cell}"] = float(delays[cell] - np.mean(delays))
+    return params
+
+
+# readout and droop
+
+READ_LINE = re.compile(r"^cell (\d+) trk_sampled (\S+) held_first (\S+) held_second (\S+) out_first (\S+) out_second (\S+)", re.M)
+
+
+def fit_readout(text, interval=4.0e-6):
+    rows = [tuple(float(value) for value in match) for match in READ_LINE.findall(text)]
+    if len(rows) != 3 or any(value < 0 for row in rows for value in row[1:]):
+        raise BenchError("the array run did not report three cells with every measure")
+    sampled = np.array([row[1] for row in rows])
+    held = np.array([row[2] for row in rows])
+    later = np.array([row[3] for row in rows])
+    out = np.array([row[4] for row in rows])
+
+    # The line is fitted against trk at the sampling instant, so that the switch's charge
+    # injection is part of the readout's gain and offset, as the model has no pedestal.
+    gain, offset = np.polyfit(sampled, out, 1)
+    rate = (later - held) / interval
+    droop_b, droop_a = np.polyfit(held, rate, 1)
+    return {"read_gain": gain, "read_offset_v": offset, "line_idle_v": printed(text, "line_idle"),
+            "droop_a_v_per_s": droop_a, "droop_b_per_s": droop_b}
+
+
+# cell capacitance
+
+def drawn_capacitor(netlist):
+    text = netlist.read_text()
+    body = re.search(r"^\.subckt hansamp_array .*?^\.ends", text, re.S | re.M)
+    if not body:
+        raise BenchError("no hansamp_array in the netlist")
+    found = re.search(r"^\S+\s+\S+\s+x0_held\s+cap_cmim\s+(.*)$", body.group(0), re.M)
+    if not found:
+        raise BenchError("cell 0's capacitor is not in the array's netlist")
+    sizes = dict(re.findall(r"(\w+)=(\S+)", found.group(1)))
+    wiring = 0.0
+    for line in body.group(0).split("\n"):
+        words = line.split()
+        if len(words) == 4 and words[0].upper().startswith("C") and "x0_held" in words[1:3]:
+            wiring += float(words[3])
+    return sizes["w"], sizes["l"], wiring
+
+
+# the model in Icarus
+
+def build_model(folder):
+    binary = folder / "hansamp_model.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary)] + [str(path) for path in MODEL_SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"the model did not compile: {result.stderr.strip()}")
+    return binary
+
+
+def run_model(binary, folder, params_path, stimulus_lines, name, seed):
+    stimulus = folder / f"{name}.stim"
+    record = folder / f"{name}.rec"
+    stimulus.write_text("\n".join(stimulus_lines) + "\n")
+    command = ["vvp", "-n", str(binary), f"+model_params={params_path}", f"+model_seed={seed}",
+               f"+stimulus={stimulus}", f"+record={record}"]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder, timeout=1800)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"FATAL|ERROR|Error", result.stdout + result.stderr):
+        raise BenchError(f"the model run {name} failed; see {name}.log")
+    return read_record(record)
+
+
+def read_record(path):
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    record = {"sample": [], "stop": [], "read": []}
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] == "sample" and len(words) == 4:
+            record["sample"].append((float(words[1]), int(words[2]), float(words[3])))
+        elif words[0] == "stop" and len(words) == 3:
+            record["stop"].append((float(words[1]), int(words[2], 16)))
+        elif words[0] == "read" and len(words) == 4:
+            record["read"].append((float(words[1]), int(words[2]), float(words[3])))
+        else:
+            raise BenchError(f"unparsed line in {path.name}: {line}")
+    return record
+
+
+# stimuli
+
+def pulse_points(start):
+    shape = [(0, 0), (1e-9, 0.3e-3), (2e-9, 0.215e-3), (3e-9, 0.154e-3), (5e-9, 0.079e-3),
+             (8e-9, 0.029e-3), (12e-9, 0.0077e-3), (20e-9, 0)]
+    return [(0.0, 0.0)] + [(start + offset, current) for offset, current in shape]
+
+
+def record_stimulus(points, vth, stop, read_order, read_start, end):
+    lines = [f"clock {CLOCK_FIRST_RISE:.6e} 1e-9 {stop + 20e-9:.6e}",
+             f"vth {vth:.6f}",
+             "set 0 ring_reset 1", "set 0 run 0", "set 0 rsel -1",
+             f"set {RESET_FALL:.6e} ring_reset 0",
+             f"set {RUN_RISE:.6e} run 1",
+             f"set {stop + 50e-12:.6e} run 0"]
+    lines += [f"pwl {t:.6e} {i:.6e}" for t, i in points]
+    for slot, cell in enumerate(read_order):
+        lines.append(f"set {read_start + slot * SLOT:.6e} rsel {cell}")
+    lines.append(f"set {read_start + len(read_order) * SLOT:.6e} rsel -1")
+    lines.append(f"end {end:.6e}")
+    return lines
+
+
+def stop_cell(frozen):
+    """The newer of the two adjacent high latches of a frozen ring."""
+    high = [(frozen >> cell) & 1 for cell in range(CELLS)]
+    pairs = [cell for cell in range(CELLS) if high[cell] and high[(cell - 1) % CELLS]]
+    if len(pairs) != 1 or sum(high) != 2:
+        raise BenchError(f"the frozen ring {frozen:08x} does not hold one adjacent pair")
+    return pairs[0]
+
+
+def recorded_peak(reads, baseline, cells):
+    values = {cell: value for _, cell, value in reads}
+    missing = [cell for cell in [baseline] + cells if cell not in values]
+    if missing:
+        raise BenchError(f"cells {missing} were not read")
+    return max(values[cell] for cell in cells) - values[baseline]
+
+
+# SNDR of a tone over many records
+
+def tone_sndr(reads_by_record, frequency):
+    """SNDR of a sine of known frequency fitted to every record's samples at their nominal instants."""
+    times, values, offsets = [], [], []
+    for index, (instants, samples) in enumerate(reads_by_record):
+        times += list(instants)
+        values += list(samples)
+        offsets += [index] * len(samples)
+    times = np.array(times)
+    values = np.array(values)
+    omega = 2 * math.pi * frequency
+    basis = np.column_stack([np.sin(omega * times), np.cos(omega * times), np.ones_like(times)])
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    residual = values - basis @ coefficients
+    signal_power = (coefficients[0] ** 2 + coefficients[1] ** 2) / 2
+    noise_power = np.mean(residual ** 2)
+    if noise_power <= 0:
+        raise BenchError("the tone fit left no residual, which no real record gives")
+    return 10 * math.log10(signal_power / noise_power)
+
+
+# parameters
+
+def write_params(path, params, corner):
+    lines = [f"# hansamp model parameters, fitted by scripts/model_bench.py at corner {corner}"]
+    lines += [f"{name} {value:.9e}" for name, value in params.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"run under signoff: {', '.join(missing)} not set")
+    return {name: os.environ[name] for name in names}
+
+
+def choose_reads(record, pulse_start):
+    """The oldest record cell as baseline, and the three cells either side of the recorded peak."""
+    frozen = record["stop"][-1][1]
+    newer = stop_cell(frozen)
+    order = [(newer + 1 + slot) % CELLS for slot in range(CELLS - 1)]
+    values = {cell: value for _, cell, value in record["read"]}
+    peak = max(order, key=lambda cell: values[cell])
+    position = order.index(peak)
+    around = order[max(position - 3, 1):position + 4]
+    if order[0] in around or len(around) < 5:
+        raise BenchError(f"the peak lies at the edge of the record (position {position})")
+    return newer, order[0], around
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    header, netlist = env["SIGNOFF_HEADER"], Path(env["SIGNOFF_NETLIST"])
+    vdd = float(env["SIGNOFF_VDD"])
+    temp_k = float(env["SIGNOFF_TEMP"]) + 273.15
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    corner = env["SIGNOFF_CORNER"]
+    started = time.time()
+
+    # cell capacitance from the extracted array
+    width, length, wiring = drawn_capacitor(netlist)
+    text = run_spice(folder, write_deck(folder, "cap", header, netlist, {"cap_w": width, "cap_l": length}))
+    params = {"cell_cap_f": printed(text, "cap_f") + wiring, "temp_k": temp_k}
+    log(f"cell capacitor {width} by {length}: {printed(text, 'cap_f') * 1e15:.1f} fF, wiring {wiring * 1e15:.1f} fF")
+
+    # TIA and follower, static and small-signal, and the comparator
+    text = run_spice(folder, write_deck(folder, "tia", header, netlist))
+    params.update(fit_static(read_table(folder / "tia_dc.txt")))
+    params.update(fit_dynamics(read_table(folder / "tia_ac.txt")))
+    params.update(fit_comparator(read_table(folder / "tia_tran.txt"), vdd))
+    rest = params["tia_rest_v"]
+
+    # held cells, read twice
+    text = run_spice(folder, write_deck(folder, "array", header, netlist))
+    params.update(fit_readout(text))
+
+    # strobe instants and hold
+    run_spice(folder, write_deck(folder, "strobes", header, netlist))
+    params.update(fit_strobes(read_table(folder / "strobes.txt"), vdd))
+
+    params_path = folder / "model.params"
+    write_params(params_path, params, corner)
+    for name, value in params.items():
+        print(f"parameter {name} {value:.6g}")
+
+    # the model's record of the pulse, every cell read
+    binary = build_model(folder)
+    pulse_start, stop = 16.3e-9, 26.65e-9
+    vth = rest + 0.03
+    points = pulse_points(pulse_start)
+    read_start = 60e-9
+    full = run_model(binary, folder, params_path,
+                     record_stimulus(points, vth, stop, list(range(CELLS)), read_start, read_start + 33 * SLOT),
+                     "model_full", seed)
+    newer, baseline, around = choose_reads(full, pulse_start)
+    log(f"model stop cell {newer}, baseline cell {baseline}, cells around the peak {around}")
+
+    # the same pulse and reads in the model and the transistors
+    reads = [baseline] + around
+    end = read_start + (len(reads) + 0.5) * SLOT
+    model = run_model(binary, folder, params_path, record_stimulus(points, vth, stop, reads, read_start, end),
+                      "model_pulse", seed)
+    slots = {f"rs{cell}": 1.0 for cell in range(CELLS)}
+    for slot, cell in enumerate(reads):
+        slots[f"rs{cell}"] = f"{read_start + slot * SLOT:.6e}"
+    deck_params = {"tpulse": f"{pulse_start:.6e}", "t_stop": f"{stop:.6e}", "t_end": f"{end:.6e}",
+                   "ncycles": int(stop / 1e-9) + 20, "vth_level": f"{vth:.6f}", **slots}
+    run_spice(folder, write_deck(folder, "pulse", header, netlist, deck_params, channel=True))
+    transistor = read_table(folder / "pulse.txt")
+    t = transistor[table_keys(transistor)[0]]
+    frozen = sum(int(transistor[f"v(q{cell})"][-1] > vdd / 2) << cell for cell in range(CELLS))
+    if stop_cell(frozen) != newer:
+        raise BenchError(f"the transistors stopped at cell {stop_cell(frozen)}, the model at cell {newer}")
+    transistor_reads = [(read_start + (slot + 1) * SLOT - 5e-9, cell,
+                         float(np.interp(read_start + (slot + 1) * SLOT - 5e-9, t, transistor["v(out)"])))
+                        for slot, cell in enumerate(reads)]
+    peak_model = recorded_peak(model["read"], baseline, around)
+    peak_transistor = recorded_peak(transistor_reads, baseline, around)
+    for (_, cell, value), (_, _, reference) in zip(model["read"], transistor_reads):
+        print(f"read cell {cell}: model {value:.5f} V, transistors {reference:.5f} V")
+    print(f"peak_model_mv = {peak_model * 1e3:.3f}")
+    print(f"peak_transistor_mv = {peak_transistor * 1e3:.3f}")
+    print(f"peak_error_pct = {100 * abs(peak_model - peak_transistor) / peak_transistor:.3f}")
+
+    # SNDR of a 50 MHz tone over records that stop at every cell and phase
+    print(f"sndr_db = {sndr_run(binary, folder, params_path, vth, seed):.2f}")
+    log(f"done in {time.time() - started:.0f} s")
+
+
+TONE_HZ = 50e6
+TONE_RECORDS = 40
+
+
+def sndr_run(binary, folder, params_path, vth, seed):
+    """Records of a 0.025 to 0.325 mA sine at 50 MHz, each stopped 16.7 ns later in the ring turn."""
+    stimulus = [f"clock {CLOCK_FIRST_RISE:.6e} 1e-9 1", f"vth {vth + 1.0:.6f}",
+                "set 0 ring_reset 1", "set 0 run 0", "set 0 rsel -1"]
+    period = 4.5e-6
+    step = 0.5e-9 / 4
+    stops = []
+    for index in range(TONE_RECORDS):
+        begin = index * period
+        stop = begin + 20.15e-9 + (index * 0.7e-9) % 16e-9 + (index % 2) * 0.5e-9
+
+        # Give the tone in full only from 20 ns before run rises to the stop; between records the
+        # current moves linearly, and the filter has settled again before the oldest sample.
+        for time_ in np.arange(begin - 20e-9 if index else 0.0, stop + 1e-9, step):
+            current = 0.175e-3 + 0.15e-3 * math.sin(2 * math.pi * TONE_HZ * time_)
+            stimulus.append(f"pwl {time_:.6e} {current:.6e}")
+        stops.append(stop)
+        stimulus += [f"set {begin + RESET_FALL:.6e} ring_reset 0", f"set {begin + RUN_RISE:.6e} run 1",
+                     f"set {stop:.6e} run 0"]
+        read_start = stop + 40e-9
+        for slot in range(CELLS):
+            stimulus.append(f"set {read_start + slot * SLOT:.6e} rsel {slot}")
+        stimulus += [f"set {read_start + CELLS * SLOT:.6e} rsel -1",
+                     f"set {read_start + CELLS * SLOT + 100e-9:.6e} ring_reset 1"]
+    stimulus.append(f"end {TONE_RECORDS * period:.6e}")
+    record = run_model(binary, folder, params_path, stimulus, "model_tone", seed)
+    if len(record["stop"]) != TONE_RECORDS:
+        raise BenchError(f"the tone run stopped {len(record['stop'])} times, not {TONE_RECORDS}")
+    records = []
+    for (hold_time, frozen), stop in zip(record["stop"], stops):
+        newer = stop_cell(frozen)
+        order = [(newer + 1 + slot) % CELLS for slot in range(CELLS - 1)]
+        values = {cell: value for t, cell, value in record["read"] if hold_time < t < hold_time + 4.3e-6}
+        # nominal instants: the older stop cell at hold, each earlier cell 500 ps before
+        instants = [hold_time - (CELLS - 2 - slot) * 0.5e-9 for slot in range(CELLS - 1)]
+        records.append((instants, [values[cell] for cell in order]))
+    return tone_sndr(records, TONE_HZ)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"model bench: error: {error}", flush=True)
+        sys.exit(1)

@@ -1,0 +1,343 @@
+import math
+import os
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+SOURCES = [os.path.join(ROOT, "model", "hansamp_model.sv"), os.path.join(ROOT, "model", "hansamp_model_tb.sv")]
+PARAMS = os.path.join(ROOT, "tests", "cases", "model_tt.params")
+STIMULUS = os.path.join(ROOT, "tests", "cases", "model_pulse.stim")
+CELLS = 32
+BOLTZMANN = 1.380649e-23
+PULSE_PEAK_A = 0.3e-3
+
+
+def read_params(path):
+    params = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split("#")[0].split()
+            if fields:
+                name, value = fields
+                params[name] = float(value)
+    return params
+
+
+def read_stimulus(path):
+    stimulus = {"pwl": [], "set": []}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split("#")[0].split()
+            if not fields:
+                continue
+            if fields[0] == "clock":
+                stimulus["clock"] = tuple(float(field) for field in fields[1:4])
+            elif fields[0] == "pwl":
+                stimulus["pwl"].append((float(fields[1]), float(fields[2])))
+            elif fields[0] == "set":
+                stimulus["set"].append((float(fields[1]), fields[2], int(fields[3])))
+            elif fields[0] in ("vth", "end"):
+                stimulus[fields[0]] = float(fields[1])
+            else:
+                raise ValueError(f"unknown stimulus line: {line}")
+    return stimulus
+
+
+def read_record(path):
+    record = {"sample": [], "stop": [], "read": []}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields[0] == "sample":
+                record["sample"].append((float(fields[1]), int(fields[2]), float(fields[3])))
+            elif fields[0] == "read":
+                record["read"].append((float(fields[1]), int(fields[2]), float(fields[3])))
+            elif fields[0] == "stop":
+                record["stop"].append((float(fields[1]), int(fields[2], 16)))
+            else:
+                raise ValueError(f"unparsed record line: {line}")
+    return record
+
+
+def signal_at(stimulus, signal, time_s):
+    value = 0
+    for set_time, name, set_value in stimulus["set"]:
+        if name == signal and set_time <= time_s:
+            value = set_value
+    return value
+
+
+def ring_rule(stimulus, params):
+    """Stop time and frozen ring from the clock generator's and the ring's rules.
+
+    A phase edge is live when run was high at the same phase's edge one period before;
+    the token starts in flip-flop 0 (latches 0 and 1) and each live edge moves it one latch;
+    the first gated edge after the ring ran sets hold, and every switch opens hold_delay_s later.
+    """
+    first_rise, period, stop = stimulus["clock"]
+    edges = []
+    for number in range(int((stop - first_rise) / period * 2) + 1):
+        edge = first_rise + number * period / 2
+        if edge <= stop:
+            edges.append((edge, number % 2))
+    newest = 1
+    moved = False
+    for edge, phase in edges:
+        earlier = edge - period
+        if signal_at(stimulus, "ring_reset", edge):
+            newest, moved = 1, False
+        elif earlier >= first_rise + phase * period / 2 and signal_at(stimulus, "run", earlier):
+            newest += 1
+            moved = True
+        elif moved:
+            frozen = (1 << (newest % CELLS)) | (1 << ((newest - 1) % CELLS))
+            return edge + params["hold_delay_s"], newest % CELLS, frozen
+    raise AssertionError("the stimulus never stops the ring")
+
+
+def pwl_current(stimulus, time_s):
+    times, currents = zip(*stimulus["pwl"])
+    return np.interp(time_s, times, currents)
+
+
+def reference_capacitor(params, stimulus, start_s, end_s, step_s=1e-12):
+    """Continuous tracking-cell voltage from RK4 on the two-pole filter, TIA, follower and switch."""
+    w0 = 2 * math.pi * params["tia_f0_hz"]
+    q = params["tia_q"]
+    rest = params["tia_rest_v"]
+
+    def trk(filtered):
+        tia = rest + params["tia_rt_ohm"] * filtered + params["tia_k2_v_per_a2"] * filtered ** 2 \
+            + params["tia_k3_v_per_a3"] * filtered ** 3
+        swing = tia - rest
+        return rest - params["fol_shift_v"] + params["fol_gain"] * swing + params["fol_k2_per_v"] * swing ** 2
+
+    def slope(state, current):
+        filtered, rate, cap = state
+        return np.array([rate, w0 * w0 * (current - filtered) - w0 / q * rate,
+                         (trk(filtered) - cap) / params["cell_tau_s"]])
+
+    times = np.arange(start_s, end_s, step_s)
+    currents = pwl_current(stimulus, times)
+    middles = pwl_current(stimulus, times + step_s / 2)
+    state = np.array([currents[0], 0.0, trk(currents[0])])
+    caps = np.empty(times.size)
+    for index in range(times.size):
+        caps[index] = state[2]
+        end_current = currents[index + 1] if index + 1 < times.size else currents[index]
+        k1 = slope(state, currents[index])
+        k2 = slope(state + step_s / 2 * k1, middles[index])
+        k3 = slope(state + step_s / 2 * k2, middles[index])
+        k4 = slope(state + step_s * k3, end_current)
+        state = state + step_s / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    return times, caps
+
+
+def run_model(vvp, workdir, record_name, params=PARAMS, seed="1", stimulus=STIMULUS):
+    record = os.path.join(workdir, record_name)
+    command = ["vvp", "-n", vvp, f"+stimulus={stimulus}", f"+record={record}"]
+    if params is not None:
+        command.append(f"+model_params={params}")
+    if seed is not None:
+        command.append(f"+model_seed={seed}")
+    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    print(f"vvp {record_name}: exit {result.returncode}")
+    print(result.stdout + result.stderr)
+    return result, record
+
+
+@pytest.fixture(scope="session")
+def vvp(tmp_path_factory):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not on PATH"
+    target = str(tmp_path_factory.mktemp("model") / "hansamp_model_tb.vvp")
+    print("compiling the model and its record testbench")
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", target, "-s", "hansamp_model_tb"] + SOURCES, check=True)
+    return target
+
+
+@pytest.fixture(scope="session")
+def pulse(vvp, tmp_path_factory):
+    workdir = str(tmp_path_factory.mktemp("pulse"))
+    result, record = run_model(vvp, workdir, "seed1.txt")
+    assert result.returncode == 0
+    return workdir, read_record(record)
+
+
+@pytest.fixture(scope="session")
+def reference():
+    params = read_params(PARAMS)
+    stimulus = read_stimulus(STIMULUS)
+    print("integrating the reference front end")
+    times, caps = reference_capacitor(params, stimulus, 20e-9, 50e-9)
+    return params, stimulus, times, caps
+
+
+def record_cells(record, stop_time):
+    """Each cell's last sample up to the stop, oldest first."""
+    last = {}
+    for time_s, cell, value in record["sample"]:
+        if time_s <= stop_time + 1e-15:
+            last[cell] = (time_s, value)
+    return sorted(last.items(), key=lambda item: item[1][0])
+
+
+def test_stop_follows_ring_rule(pulse, reference):
+    _, record = pulse
+    params, stimulus, _, _ = reference
+    stop_time, newest, frozen = ring_rule(stimulus, params)
+    print(f"expected stop at {stop_time * 1e9:.3f} ns, ring {frozen:08x}, newest latch {newest}")
+    assert len(record["stop"]) == 1
+    assert record["stop"][0][0] == pytest.approx(stop_time, abs=1e-15)
+    assert record["stop"][0][1] == frozen
+
+    # both latches left high sample at hold
+    at_hold = sorted(cell for time_s, cell, _ in record["sample"] if abs(time_s - stop_time) < 1e-15)
+    assert at_hold == sorted([newest, (newest - 1) % CELLS])
+
+    # the stimulus reads the 31 record cells oldest first, then the newest latch
+    order = [cell for _, cell, _ in record["read"]]
+    assert order == [(newest + 1 + slot) % CELLS for slot in range(CELLS)]
+    sampled = [cell for cell, _ in record_cells(record, stop_time)]
+    assert sampled[:-2] == order[:-2]
+
+
+def test_samples_spaced_500ps(pulse, reference):
+    _, record = pulse
+    params, stimulus, _, _ = reference
+    stop_time, _, _ = ring_rule(stimulus, params)
+    running = [(time_s, cell) for time_s, cell, _ in record["sample"] if time_s < stop_time - 1e-15]
+    spacing = np.diff([time_s for time_s, _ in running])
+    skew_change = np.array([params[f"skew_s_{cell}"] - params[f"skew_s_{previous}"]
+                            for (_, previous), (_, cell) in zip(running, running[1:])])
+    print(f"{len(running)} running samples, spacing {spacing.min() * 1e12:.2f} to {spacing.max() * 1e12:.2f} ps")
+    assert len(running) >= 60
+    assert all((cell - previous) % CELLS == 1 for (_, previous), (_, cell) in zip(running, running[1:]))
+    assert np.all(np.abs(spacing - 500e-12) < 10e-12)
+    assert np.allclose(spacing, 500e-12 + skew_change, rtol=0, atol=2e-15)
+
+    # the first switch opens at a ph1 edge plus the strobe delay and its own skew
+    first_time, first_cell = running[0]
+    edge = first_time - params["strobe_delay_s"] - params[f"skew_s_{first_cell}"]
+    phase_edges = stimulus["clock"][0] + np.arange(200) * stimulus["clock"][1] / 2
+    assert np.min(np.abs(phase_edges - edge)) < 2e-15
+
+
+def test_record_peak(pulse, reference):
+    _, record = pulse
+    params, stimulus, times, caps = reference
+    stop_time, newest, _ = ring_rule(stimulus, params)
+    pulse_start = stimulus["pwl"][1][0]
+    cells = [(cell, time_s) for cell, (time_s, _) in record_cells(record, stop_time) if cell != newest]
+    reads = {cell: value for _, cell, value in record["read"]}
+    assert len(cells) == CELLS - 1
+
+    # peak over the baseline cells, read out and from the reference front end
+    baseline = [cell for cell, time_s in cells if time_s < pulse_start]
+    assert len(baseline) >= 3
+    peak_read = max(reads[cell] for cell, _ in cells) - np.mean([reads[cell] for cell in baseline])
+    reference_caps = {cell: np.interp(time_s, times, caps) for cell, time_s in cells}
+    peak_reference = params["read_gain"] * (max(reference_caps.values())
+                                            - np.mean([reference_caps[cell] for cell in baseline]))
+    unfiltered = params["tia_rt_ohm"] * PULSE_PEAK_A * params["fol_gain"] * params["read_gain"]
+    print(f"record peak {peak_read * 1e3:.2f} mV, reference {peak_reference * 1e3:.2f} mV, "
+          f"rt * 0.3 mA * fol_gain * read_gain {unfiltered * 1e3:.2f} mV "
+          f"(the 500 MHz two-pole filter keeps {peak_reference / unfiltered:.3f} of the 1 ns rise)")
+    assert peak_read == pytest.approx(peak_reference, rel=0.03)
+    assert peak_read == pytest.approx(unfiltered, rel=0.15)
+
+
+def test_samples_match_reference_without_noise(vvp, reference, tmp_path):
+    params, _, times, caps = reference
+    quiet = write_params(tmp_path / "quiet.params", drop="temp_k", extra="temp_k 0")
+    result, path = run_model(vvp, str(tmp_path), "quiet.txt", params=quiet)
+    assert result.returncode == 0
+    tracked = [(time_s, value) for time_s, _, value in read_record(path)["sample"]
+               if times[0] + 2e-9 < time_s < times[-1]]
+    residual = np.array([value - np.interp(time_s, times, caps) for time_s, value in tracked])
+    print(f"{residual.size} samples, largest difference from the reference {np.abs(residual).max() * 1e6:.2f} uV")
+    assert residual.size >= 40
+    assert np.abs(residual).max() < 10e-6
+
+
+def test_reads_follow_samples(pulse, reference):
+    _, record = pulse
+    params, stimulus, _, _ = reference
+    stop_time, _, _ = ring_rule(stimulus, params)
+    samples = dict(record_cells(record, stop_time))
+    for time_s, cell, value in record["read"]:
+        sample_time, sample_v = samples[cell]
+        held = sample_v + params["droop_a_v_per_s"] * (time_s - sample_time)
+        assert value == pytest.approx(params["read_offset_v"] + params["read_gain"] * held, abs=3e-7)
+
+
+def test_ktc_noise_and_seeds(vvp, pulse, reference):
+    workdir, record = pulse
+    params, _, times, caps = reference
+    sigma = math.sqrt(BOLTZMANN * params["temp_k"] / params["cell_cap_f"])
+    tracked = [(time_s, value) for time_s, _, value in record["sample"] if times[0] + 2e-9 < time_s < times[-1]]
+    residual = np.array([value - np.interp(time_s, times, caps) for time_s, value in tracked])
+    print(f"{residual.size} samples against the reference: mean {residual.mean() * 1e6:.1f} uV, "
+          f"rms {residual.std() * 1e6:.1f} uV, kT/C {sigma * 1e6:.1f} uV")
+    assert residual.size >= 40
+    assert 0.7 * sigma < residual.std() < 1.4 * sigma
+    assert abs(residual.mean()) < 4 * sigma / math.sqrt(residual.size)
+
+    # another seed draws again; the same seed repeats exactly
+    other, other_path = run_model(vvp, workdir, "seed2.txt", seed="2")
+    again, again_path = run_model(vvp, workdir, "seed1_again.txt", seed="1")
+    assert other.returncode == 0 and again.returncode == 0
+    other_samples = read_record(other_path)["sample"]
+    assert [sample[:2] for sample in other_samples] == [sample[:2] for sample in record["sample"]]
+    differing = sum(a[2] != b[2] for a, b in zip(other_samples, record["sample"]))
+    assert differing > 0.9 * len(other_samples)
+    with open(os.path.join(workdir, "seed1.txt")) as first, open(again_path) as second:
+        assert first.read() == second.read()
+
+
+def write_params(path, drop=None, extra=None):
+    with open(PARAMS) as handle:
+        lines = [line for line in handle if drop is None or not line.startswith(drop + " ")]
+    if extra:
+        lines.append(extra + "\n")
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+    return str(path)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing_name", "cell_tau_s"),
+    ("missing_skew", "skew_s_31"),
+    ("unknown_name", "tia_gain_v_per_a"),
+    ("unparsed_value", "not understood"),
+    ("repeated_name", "repeats"),
+    ("missing_file", "cannot open"),
+    ("no_params", "model_params"),
+    ("no_seed", "model_seed"),
+])
+def test_bad_parameters_stop_the_run(vvp, tmp_path, case, message):
+    params = str(tmp_path / "model.params")
+    seed = "1"
+    if case == "missing_name":
+        write_params(params, drop="cell_tau_s")
+    elif case == "missing_skew":
+        write_params(params, drop="skew_s_31")
+    elif case == "unknown_name":
+        write_params(params, extra="tia_gain_v_per_a 1000")
+    elif case == "unparsed_value":
+        write_params(params, drop="tia_q", extra="tia_q 0.7x")
+    elif case == "repeated_name":
+        write_params(params, extra="tia_q 0.8")
+    elif case == "missing_file":
+        params = str(tmp_path / "absent.params")
+    elif case == "no_params":
+        params = None
+    else:
+        write_params(params)
+        seed = None
+    result, record = run_model(vvp, str(tmp_path), "record.txt", params=params, seed=seed)
+    assert result.returncode != 0
+    assert "FATAL" in result.stdout + result.stderr
+    assert message in result.stdout + result.stderr
