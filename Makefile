@@ -11,7 +11,7 @@ CROSSED_JOBS ?= 2
 CROSSED_OUT ?= build/corners
 CROSSINGS ?=
 
-.PHONY: all rtl venv typical devices unit test signoff corners crossed model flow clean
+.PHONY: all rtl venv typical devices unit test signoff corners crossed model flow datasheet clean
 
 all: rtl
 
@@ -64,6 +64,11 @@ model: venv gds
 	@echo "== make model: the model bench at tt, ss_cold, ss_hot and ff_hot, 4 at a time (about 15 min)"
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) model -j 4 --out build/model
 	$(VPY) scripts/model_table.py build/model/spec
+
+# datasheet table and plots from the finished sign-off runs
+datasheet: venv
+	@echo "== make datasheet: doc/datasheet_figures.rst and the datasheet plots from build/signoff/hansamp and build/signoff/hansamp_array (needs a finished make signoff; a few seconds)"
+	$(VPY) scripts/datasheet.py --runs build/signoff/hansamp build/signoff/hansamp_array
 
 # controller through the stock OpenROAD flow, judged at the slow and fast corners
 flow: venv

@@ -90,17 +90,21 @@ in the README.
      - function
      - The catch flop is held cleared until run has been high for five
        250 MHz clocks, and again from the stop until the next arming.
-     - Not yet covered: the controller's own self-checking bench, which
-       fires early and readout-time triggers, is not built.
+     - ``controller`` (logic_bench): the tests "triggers soon after arming"
+       (triggers while arming, while the ring refills and as the catch
+       opens), the readout-time and recovery-time triggers of every
+       "sweep" record, and "record after the resets".
    * - C2
      - Re-arming right after readout sampled cells while the line was still
        rising.
      - function
      - The controller waits two read-clock edges after the last cell is
        deselected before it returns to idle.
-     - ``array_idle``, the project's own row line_recovery (the line against
-       its idle level one read-clock period after deselection); the sequence
-       itself waits for the controller's bench.
+     - ``controller`` (logic_bench): the test "re-armed at the end of a
+       readout, earliest trigger", and the same spacing and line check on
+       every re-armed "sweep" record; ``array_idle``, the project's own row
+       line_recovery (the line against its idle level one read-clock period
+       after deselection).
    * - C3
      - The grid figure left out the hold-timed sample.
      - sample_timing

@@ -28,6 +28,7 @@ module hansamp_model (
 
     // fitted parameters
     real tia_rest_v, tia_rt_ohm, tia_k2_v_per_a2, tia_k3_v_per_a3, tia_f0_hz, tia_q;
+    real tia_zero_hz, tia_pole_hz, tia_f3_hz;
     real fol_shift_v, fol_gain, fol_k2_per_v;
     real cell_tau_s, cell_cap_f, temp_k, droop_a_v_per_s, droop_b_per_s;
     real read_gain, read_offset_v, line_idle_v;
@@ -42,8 +43,9 @@ module hansamp_model (
     bit file_used [MAX_PARAM_LINES];
     int file_lines;
 
-    // front end: filtered current, its slope, and the sensor current held since the last update
-    real filtered_a, slope_a_per_s, held_input_a, state_time_s, trk_v;
+    // front end: doublet state, two-pole output and its slope, third-pole output, and the sensor
+    // current held since the last update
+    real doublet_a, filtered_a, slope_a_per_s, pole3_a, held_input_a, state_time_s, trk_v;
     real w0_rad_per_s, sigma_per_s, beta_sq_per_s2, beta_per_s;
     real filter_step_s, filter_cosine, filter_sine_s, filter_decay;
     bit comparator_high;
@@ -163,16 +165,32 @@ module hansamp_model (
     endtask
 
     // advance the two-pole filter, exact for a held input
-    task advance_filter(real step_s);
+    task advance_filter(real input_a, real step_s);
         real error_a;
         if (step_s != filter_step_s)
             set_filter_step(step_s);
-        error_a = filtered_a - held_input_a;
-        filtered_a = held_input_a + filter_decay
+        error_a = filtered_a - input_a;
+        filtered_a = input_a + filter_decay
             * (error_a * filter_cosine + (slope_a_per_s + sigma_per_s * error_a) * filter_sine_s);
         slope_a_per_s = filter_decay * (slope_a_per_s * filter_cosine
             - (sigma_per_s * slope_a_per_s + w0_rad_per_s * w0_rad_per_s * error_a) * filter_sine_s);
     endtask
+
+    // pass the current through the low-frequency doublet, (1 + s/wz) / (1 + s/wp)
+    // The doublet's own lag is held over the step, which the 5 ps steps of sampling keep small.
+    function real doublet_out_a(real input_a);
+        real ratio;
+        ratio = tia_pole_hz / tia_zero_hz;
+        return ratio * input_a + (1.0 - ratio) * doublet_a;
+    endfunction
+
+    // follow an input that moves linearly over the step through one real pole
+    function real one_pole(real start, real input_start, real input_end, real tau_s, real step_s);
+        real decay, rate;
+        decay = $exp(-step_s / tau_s);
+        rate = (input_end - input_start) / step_s;
+        return input_end + (start - input_start) * decay - rate * tau_s * (1.0 - decay);
+    endfunction
 
     // follow trk through the switch, trk linear over the step
     function real track_v(real start_v, real trk_start_v, real trk_end_v, real step_s);
@@ -248,14 +266,17 @@ module hansamp_model (
 
     // advance the front end and every tracking cell to now
     task advance;
-        real now_s, step_s, trk_start_v, tia_start_v;
+        real now_s, step_s, trk_start_v, tia_start_v, two_pole_start_a;
         now_s = $realtime / NS_PER_S;
         step_s = now_s - state_time_s;
         if (step_s > 0.0) begin
             trk_start_v = trk_v;
             tia_start_v = tia_out;
-            advance_filter(step_s);
-            tia_out = tia_static_v(filtered_a);
+            two_pole_start_a = filtered_a;
+            advance_filter(doublet_out_a(held_input_a), step_s);
+            doublet_a = one_pole(doublet_a, held_input_a, held_input_a, 1.0 / (2.0 * PI * tia_pole_hz), step_s);
+            pole3_a = one_pole(pole3_a, two_pole_start_a, filtered_a, 1.0 / (2.0 * PI * tia_f3_hz), step_s);
+            tia_out = tia_static_v(pole3_a);
             trk_v = follower_v(tia_out);
             for (int i = 0; i < tracking_count; i++) begin
                 cap_v[tracking[i]] = track_v(cap_v[tracking[i]], trk_start_v, trk_v, step_s);
@@ -292,10 +313,12 @@ module hansamp_model (
     // settle every node at the present sensor current
     task settle;
         held_input_a = i_sensor;
+        doublet_a = i_sensor;
         filtered_a = i_sensor;
+        pole3_a = i_sensor;
         slope_a_per_s = 0.0;
         state_time_s = $realtime / NS_PER_S;
-        tia_out = tia_static_v(filtered_a);
+        tia_out = tia_static_v(pole3_a);
         trk_v = follower_v(tia_out);
         for (int j = 0; j < CELLS; j++) begin
             cap_v[j] = trk_v;
@@ -315,6 +338,9 @@ module hansamp_model (
         tia_k3_v_per_a3 = param("tia_k3_v_per_a3");
         tia_f0_hz = param("tia_f0_hz");
         tia_q = param("tia_q");
+        tia_zero_hz = param("tia_zero_hz");
+        tia_pole_hz = param("tia_pole_hz");
+        tia_f3_hz = param("tia_f3_hz");
         fol_shift_v = param("fol_shift_v");
         fol_gain = param("fol_gain");
         fol_k2_per_v = param("fol_k2_per_v");
@@ -337,8 +363,9 @@ module hansamp_model (
             $fatal(1, "hansamp_model: no +model_seed=N given");
 
         // check the values that divide or delay
-        if (tia_f0_hz <= 0.0 || tia_q <= 0.0 || cell_tau_s <= 0.0 || cell_cap_f <= 0.0 || temp_k < 0.0)
-            $fatal(1, "hansamp_model: tia_f0_hz, tia_q, cell_tau_s and cell_cap_f must be positive, temp_k not negative");
+        if (tia_f0_hz <= 0.0 || tia_q <= 0.0 || cell_tau_s <= 0.0 || cell_cap_f <= 0.0 || temp_k < 0.0
+            || tia_zero_hz <= 0.0 || tia_pole_hz <= 0.0 || tia_f3_hz <= 0.0)
+            $fatal(1, "hansamp_model: frequencies, tia_q, cell_tau_s and cell_cap_f must be positive, temp_k not negative");
         if (hold_delay_s < 0.0 || trig_delay_s < 0.0 || trig_hyst_v < 0.0)
             $fatal(1, "hansamp_model: hold_delay_s, trig_delay_s and trig_hyst_v must not be negative");
         for (int j = 0; j < CELLS; j++)

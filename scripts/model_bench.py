@@ -21,6 +21,7 @@ SLOT = 125e-9
 CLOCK_FIRST_RISE = 0.52e-9
 RUN_RISE = 1.1e-9
 RESET_FALL = 0.85e-9
+CLOCK_AFTER_STOP = 5
 
 
 class BenchError(Exception):
@@ -98,6 +99,12 @@ def fit_static(table):
     swing = tia[inside] - rest
     follower = np.polyfit(swing, trk[inside], 2)
     fol_k2, fol_gain, trk_rest = follower
+
+    # A sweep point off the smooth transfer is a simulation fault, not a nonlinearity.
+    worst = max(np.max(np.abs(np.polyval(coefficients, current[inside]) - tia[inside])),
+                np.max(np.abs(np.polyval(follower, swing) - trk[inside])))
+    if worst > 1e-3:
+        raise BenchError(f"the static transfer lies {worst * 1e3:.1f} mV off its fit")
     return {
         "tia_rest_v": rest, "tia_rt_ohm": rt, "tia_k2_v_per_a2": k2, "tia_k3_v_per_a3": k3,
         "fol_shift_v": rest - trk_rest, "fol_gain": fol_gain, "fol_k2_per_v": fol_k2,
@@ -113,20 +120,29 @@ def two_pole(frequency, f0, q):
     return 1.0 / (1.0 + s / q + s * s)
 
 
-def fit_two_pole(frequency, response):
-    """f0 and q of the two-pole low pass that best matches a response, with its gain fitted too."""
+def front_end(frequency, zero, pole, f0, q, f3):
+    """The model's linear front end: a low-frequency doublet, two complex poles and a real pole."""
+    s = 1j * frequency
+    return (1.0 + s / zero) / (1.0 + s / pole) * two_pole(frequency, f0, q) / (1.0 + s / f3)
+
+
+def fit_front_end(frequency, response):
+    """Doublet, two-pole and third-pole frequencies of the best match to a response, each point
+    weighted by its own magnitude so that the doublet's few percent count as much as the roll-off."""
     normalised = response / response[0].real
-    band = frequency <= 2e9
+    band = frequency <= 3e9
+    weight = np.maximum(np.abs(normalised[band]), 0.05)
 
     def residual(params):
-        error = normalised[band] - params[0] * two_pole(frequency[band], *params[1:])
+        error = (normalised[band] - params[0] * front_end(frequency[band], *params[1:])) / weight
         return np.concatenate([error.real, error.imag])
 
-    start = [1.0, frequency[np.argmin(np.abs(np.abs(normalised) - 0.707))], 0.7]
-    result = optimize.least_squares(residual, start, bounds=([0.5, 1e6, 0.1], [2.0, 1e11, 5.0]),
-                                    x_scale=[1.0, 1e8, 1.0])
+    f_3db = frequency[np.argmin(np.abs(np.abs(normalised) - 0.707))]
+    start = [1.0, 60e6, 55e6, f_3db, 0.8, 4 * f_3db]
+    result = optimize.least_squares(residual, start, bounds=([0.5, 1e6, 1e6, 1e7, 0.1, 1e8], [2.0, 1e10, 1e10, 1e11, 5.0, 1e11]),
+                                    x_scale=[1.0, 1e7, 1e7, 1e8, 1.0, 1e9])
     if not result.success:
-        raise BenchError("the two-pole fit did not converge")
+        raise BenchError("the front-end fit did not converge")
     return result.x[1:]
 
 
@@ -150,9 +166,9 @@ def fit_dynamics(table):
     frequency = table[table_keys(table)[0]]
     trk = table["trk_re"] + 1j * table["trk_im"]
     held = table["held_re"] + 1j * table["held_im"]
-    f0, q = fit_two_pole(frequency, trk)
+    zero, pole, f0, q, f3 = fit_front_end(frequency, trk)
     tau = fit_one_pole(frequency, held / trk)
-    return {"tia_f0_hz": f0, "tia_q": q, "cell_tau_s": tau}
+    return {"tia_f0_hz": f0, "tia_q": q, "tia_zero_hz": zero, "tia_pole_hz": pole, "tia_f3_hz": f3, "cell_tau_s": tau}
 
 
 # comparator
@@ -287,7 +303,7 @@ def drawn_capacitor(netlist):
 # the model in Icarus
 
 def build_model(folder):
-    binary = folder / "hansamp_model.vvp"
+    binary = folder.resolve() / "hansamp_model.vvp"
     command = ["iverilog", "-g2012", "-o", str(binary)] + [str(path) for path in MODEL_SOURCES]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
@@ -296,10 +312,10 @@ def build_model(folder):
 
 
 def run_model(binary, folder, params_path, stimulus_lines, name, seed):
-    stimulus = folder / f"{name}.stim"
-    record = folder / f"{name}.rec"
+    stimulus = folder.resolve() / f"{name}.stim"
+    record = folder.resolve() / f"{name}.rec"
     stimulus.write_text("\n".join(stimulus_lines) + "\n")
-    command = ["vvp", "-n", str(binary), f"+model_params={params_path}", f"+model_seed={seed}",
+    command = ["vvp", "-n", str(binary), f"+model_params={Path(params_path).resolve()}", f"+model_seed={seed}",
                f"+stimulus={stimulus}", f"+record={record}"]
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder, timeout=1800)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
@@ -336,7 +352,9 @@ def pulse_points(start):
 
 
 def record_stimulus(points, vth, stop, read_order, read_start, end):
-    lines = [f"clock {CLOCK_FIRST_RISE:.6e} 1e-9 {stop + 20e-9:.6e}",
+    # the bench's clock source: its last pulse falls half a period after its last rise
+    last_fall = CLOCK_FIRST_RISE + (int(stop / 1e-9) + CLOCK_AFTER_STOP - 1) * 1e-9 + 0.5e-9
+    lines = [f"clock {CLOCK_FIRST_RISE:.6e} 1e-9 {last_fall + 0.1e-9:.6e}",
              f"vth {vth:.6f}",
              "set 0 ring_reset 1", "set 0 run 0", "set 0 rsel -1",
              f"set {RESET_FALL:.6e} ring_reset 0",
@@ -405,16 +423,16 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def choose_reads(record, pulse_start):
-    """The oldest record cell as baseline, and the three cells either side of the recorded peak."""
+def choose_reads(record):
+    """The oldest record cell as baseline, and the cells either side of the recorded peak."""
     frozen = record["stop"][-1][1]
     newer = stop_cell(frozen)
     order = [(newer + 1 + slot) % CELLS for slot in range(CELLS - 1)]
     values = {cell: value for _, cell, value in record["read"]}
     peak = max(order, key=lambda cell: values[cell])
     position = order.index(peak)
-    around = order[max(position - 3, 1):position + 4]
-    if order[0] in around or len(around) < 5:
+    around = order[max(position - 1, 1):position + 2]
+    if order[0] in around or len(around) < 3:
         raise BenchError(f"the peak lies at the edge of the record (position {position})")
     return newer, order[0], around
 
@@ -457,14 +475,16 @@ def main():
 
     # the model's record of the pulse, every cell read
     binary = build_model(folder)
-    pulse_start, stop = 16.3e-9, 26.65e-9
+    # Run for one ring turn and a little more, so that every cell has tracked, and place the pulse
+    # mid-record; stop 150 ps after a ck_p edge, so that hold replaces a ph2 edge.
+    pulse_start, stop = 9.3e-9, 18.65e-9
     vth = rest + 0.03
     points = pulse_points(pulse_start)
-    read_start = 60e-9
+    read_start = 40e-9
     full = run_model(binary, folder, params_path,
                      record_stimulus(points, vth, stop, list(range(CELLS)), read_start, read_start + 33 * SLOT),
                      "model_full", seed)
-    newer, baseline, around = choose_reads(full, pulse_start)
+    newer, baseline, around = choose_reads(full)
     log(f"model stop cell {newer}, baseline cell {baseline}, cells around the peak {around}")
 
     # the same pulse and reads in the model and the transistors
@@ -476,7 +496,7 @@ def main():
     for slot, cell in enumerate(reads):
         slots[f"rs{cell}"] = f"{read_start + slot * SLOT:.6e}"
     deck_params = {"tpulse": f"{pulse_start:.6e}", "t_stop": f"{stop:.6e}", "t_end": f"{end:.6e}",
-                   "ncycles": int(stop / 1e-9) + 20, "vth_level": f"{vth:.6f}", **slots}
+                   "ncycles": int(stop / 1e-9) + CLOCK_AFTER_STOP, "vth_level": f"{vth:.6f}", **slots}
     run_spice(folder, write_deck(folder, "pulse", header, netlist, deck_params, channel=True))
     transistor = read_table(folder / "pulse.txt")
     t = transistor[table_keys(transistor)[0]]
@@ -510,15 +530,20 @@ def sndr_run(binary, folder, params_path, vth, seed):
     period = 4.5e-6
     step = 0.5e-9 / 4
     stops = []
+    last_current = None
     for index in range(TONE_RECORDS):
         begin = index * period
         stop = begin + 20.15e-9 + (index * 0.7e-9) % 16e-9 + (index % 2) * 0.5e-9
 
-        # Give the tone in full only from 20 ns before run rises to the stop; between records the
-        # current moves linearly, and the filter has settled again before the oldest sample.
-        for time_ in np.arange(begin - 20e-9 if index else 0.0, stop + 1e-9, step):
-            current = 0.175e-3 + 0.15e-3 * math.sin(2 * math.pi * TONE_HZ * time_)
-            stimulus.append(f"pwl {time_:.6e} {current:.6e}")
+        # Give the tone in full only from 40 ns before run rises to 5 ns past the stop, beyond hold.
+        # Between records the current holds, then steps in 1 ns, so the model's input needs no
+        # steps there, and the front end has settled again before the oldest sample.
+        first = begin - 40e-9 if index else 0.0
+        if last_current is not None:
+            stimulus.append(f"pwl {first - 1e-9:.6e} {last_current:.6e}")
+        for time_ in np.arange(first, stop + 5e-9, step):
+            last_current = 0.175e-3 + 0.15e-3 * math.sin(2 * math.pi * TONE_HZ * time_)
+            stimulus.append(f"pwl {time_:.6e} {last_current:.6e}")
         stops.append(stop)
         stimulus += [f"set {begin + RESET_FALL:.6e} ring_reset 0", f"set {begin + RUN_RISE:.6e} run 1",
                      f"set {stop:.6e} run 0"]

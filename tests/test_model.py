@@ -104,9 +104,12 @@ def pwl_current(stimulus, time_s):
 
 
 def reference_capacitor(params, stimulus, start_s, end_s, step_s=1e-12):
-    """Continuous tracking-cell voltage from RK4 on the two-pole filter, TIA, follower and switch."""
+    """Continuous tracking-cell voltage from RK4 on the doublet, two-pole filter, third pole, TIA, follower and switch."""
     w0 = 2 * math.pi * params["tia_f0_hz"]
     q = params["tia_q"]
+    wp = 2 * math.pi * params["tia_pole_hz"]
+    ratio = params["tia_pole_hz"] / params["tia_zero_hz"]
+    w3 = 2 * math.pi * params["tia_f3_hz"]
     rest = params["tia_rest_v"]
 
     def trk(filtered):
@@ -116,17 +119,18 @@ def reference_capacitor(params, stimulus, start_s, end_s, step_s=1e-12):
         return rest - params["fol_shift_v"] + params["fol_gain"] * swing + params["fol_k2_per_v"] * swing ** 2
 
     def slope(state, current):
-        filtered, rate, cap = state
-        return np.array([rate, w0 * w0 * (current - filtered) - w0 / q * rate,
-                         (trk(filtered) - cap) / params["cell_tau_s"]])
+        doublet, filtered, rate, pole3, cap = state
+        into_two_pole = ratio * current + (1 - ratio) * doublet
+        return np.array([wp * (current - doublet), rate, w0 * w0 * (into_two_pole - filtered) - w0 / q * rate,
+                         w3 * (filtered - pole3), (trk(pole3) - cap) / params["cell_tau_s"]])
 
     times = np.arange(start_s, end_s, step_s)
     currents = pwl_current(stimulus, times)
     middles = pwl_current(stimulus, times + step_s / 2)
-    state = np.array([currents[0], 0.0, trk(currents[0])])
+    state = np.array([currents[0], currents[0], 0.0, currents[0], trk(currents[0])])
     caps = np.empty(times.size)
     for index in range(times.size):
-        caps[index] = state[2]
+        caps[index] = state[4]
         end_current = currents[index + 1] if index + 1 < times.size else currents[index]
         k1 = slope(state, currents[index])
         k2 = slope(state + step_s / 2 * k1, middles[index])
@@ -244,9 +248,9 @@ def test_record_peak(pulse, reference):
     unfiltered = params["tia_rt_ohm"] * PULSE_PEAK_A * params["fol_gain"] * params["read_gain"]
     print(f"record peak {peak_read * 1e3:.2f} mV, reference {peak_reference * 1e3:.2f} mV, "
           f"rt * 0.3 mA * fol_gain * read_gain {unfiltered * 1e3:.2f} mV "
-          f"(the 500 MHz two-pole filter keeps {peak_reference / unfiltered:.3f} of the 1 ns rise)")
+          f"(the front end's filters keep {peak_reference / unfiltered:.3f} of the 1 ns rise)")
     assert peak_read == pytest.approx(peak_reference, rel=0.03)
-    assert peak_read == pytest.approx(unfiltered, rel=0.15)
+    assert peak_read == pytest.approx(unfiltered, rel=0.25)
 
 
 def test_samples_match_reference_without_noise(vvp, reference, tmp_path):
@@ -259,7 +263,8 @@ def test_samples_match_reference_without_noise(vvp, reference, tmp_path):
     residual = np.array([value - np.interp(time_s, times, caps) for time_s, value in tracked])
     print(f"{residual.size} samples, largest difference from the reference {np.abs(residual).max() * 1e6:.2f} uV")
     assert residual.size >= 40
-    assert np.abs(residual).max() < 10e-6
+    # The model holds the doublet's output over each step, about 20 uV off the continuous reference.
+    assert np.abs(residual).max() < 50e-6
 
 
 def test_reads_follow_samples(pulse, reference):

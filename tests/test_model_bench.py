@@ -42,14 +42,13 @@ def test_static_fit_recovers_polynomials():
     assert params["fol_gain"] == pytest.approx(0.83, rel=1e-6)
 
 
-@pytest.mark.parametrize("f0, q", [(400e6, 0.8), (250e6, 0.55)])
-def test_two_pole_fit(f0, q):
+@pytest.mark.parametrize("known", [(64e6, 56e6, 420e6, 0.85, 1.4e9), (30e6, 40e6, 250e6, 0.55, 2.5e9)])
+def test_front_end_fit(known):
     frequency = np.logspace(6, 10, 161)
-    response = 900 * bench.two_pole(frequency, f0, q)
-    fitted = bench.fit_two_pole(frequency, response)
-    print(f"two-pole fit of f0 {f0:.3g}, q {q}: {fitted}")
-    assert fitted[0] == pytest.approx(f0, rel=1e-3)
-    assert fitted[1] == pytest.approx(q, rel=1e-3)
+    response = 740 * bench.front_end(frequency, *known)
+    fitted = bench.fit_front_end(frequency, response)
+    print(f"front-end fit of {known}: {fitted}")
+    assert fitted == pytest.approx(known, rel=1e-3)
 
 
 def test_one_pole_fit():

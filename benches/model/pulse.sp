@@ -26,7 +26,7 @@ vvth vth_source 0 {vth_level}
 rvth vth_source vth 1k
 cvth vth 0 1p
 
-* 1 GHz complementary clock, 40 ps edges, 100 Ohm source, stopped 20 ns after the stop
+* 1 GHz complementary clock, 40 ps edges, 100 Ohm source, stopped 5 ns after the stop
 vckp ckp_src 0 pulse(0 {vdd} 0.5n 40p 40p 460p 1n {ncycles})
 vckn ckn_src 0 pulse({vdd} 0 0.5n 40p 40p 460p 1n {ncycles})
 rckp ckp_src ck_p 100

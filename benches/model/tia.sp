@@ -23,9 +23,13 @@ cw_trk trk 0 30f
 ctrig trig 0 5f
 
 * array in track mode, cells 0 and 1 tracking, no cell read
+* The other cells track too for the sweep, because their held nodes, left floating, let the
+* sweep jump to a wrong point; they are turned off for the rest.
 vq vdd qon 0
+vqrest qrest 0 {vdd}
 xa trk vdd out ib_read vdd 0
-+ qon qon 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ qon qon qrest qrest qrest qrest qrest qrest qrest qrest qrest qrest qrest qrest qrest qrest
++ qrest qrest qrest qrest qrest qrest qrest qrest qrest qrest qrest qrest qrest qrest qrest qrest
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + hansamp_array
 cline out 0 2p
@@ -47,7 +51,8 @@ let vth_level = rest + 0.03
 alter vvth dc = $&vth_level
 print rest
 
-* small-signal transfer at mid-range
+* small-signal transfer at mid-range, two cells tracking
+alter vqrest dc = 0
 alter isensor dc = 0.15m
 ac dec 40 1meg 10g
 let trk_re = real(v(trk))
