@@ -277,3 +277,35 @@ trk coupled into every held node
    goes back when trk does, so at a read it is a gain error of about 1.2% and
    not droop. The readout droop bench compares the held node only after trk
    has returned, and reads 3.35 mV at ff_low_hot.
+
+Model
+-----
+
+Two-pole front end against a pulse
+   The first model fitted a two-pole filter to the AC transfer from the
+   sensor current to trk at 0.15 mA. Against a short transistor run of the
+   0.3 mA pulse at tt (model bench, ``signoff sim``), its recorded peak read
+   204.2 mV against 195.3 mV, an error of 4.97%. The sampled values and the
+   readout agreed to within 0.3% of the swing, and trk itself was 6 mV high
+   at the peak, with or without the ring's cells connecting to it. The AC
+   transfer falls by about 7% between 10 and 100 MHz, a low-frequency
+   doublet near 56 and 64 MHz that the two-pole fit put into its gain. The
+   model now carries the doublet, the two poles and a third real pole near
+   1.4 GHz, fitted together with each point weighted by its own magnitude,
+   and the peak error at tt is 0.53%.
+
+A DC sweep that skipped ahead
+   The static fit of that first run left a 32 mV residual: one point of the
+   DC sweep (0.09 mA) took the solution of 0.13 mA. Thirty cells of the
+   sweep's array were holding, with their held nodes defined by leakage
+   alone, so every cell was made to track during the sweep. At ss_cold the
+   sweep then did the same at 0.21 mA, again with the solution four steps
+   on. The transfer is now taken from one operating point a current, 17 of
+   them, and the bench stops if a point lies more than 1 mV off its fit.
+
+Tone records cut short
+   The first SNDR figure at tt read 40.6 dB, with every sample within about
+   0.4 mV rms of the fitted sine except the hold-timed one (3.5 mV rms). The
+   tone's points ended 1 ns after run fell, and hold comes about 1.8 ns
+   after it, so that cell sampled a held current. The tone now runs 5 ns past
+   the stop, and SNDR at tt reads 48.4 dB.

@@ -111,6 +111,18 @@ def fit_static(table):
     }
 
 
+DC_POINT = re.compile(r"^dc_point (\S+?)u (\S+) (\S+)$", re.M)
+
+
+def read_dc_points(text, count=17):
+    """The static transfer printed one operating point a line, current in uA."""
+    points = [(float(current) * 1e-6, float(tia), float(trk)) for current, tia, trk in DC_POINT.findall(text)]
+    if len(points) != count:
+        raise BenchError(f"{len(points)} operating points of the static transfer, not {count}")
+    current, tia, trk = (np.array(column) for column in zip(*points))
+    return {"current": current, "v(tia_out)": tia, "v(trk)": trk}
+
+
 def table_keys(table):
     return list(table.keys())
 
@@ -455,7 +467,7 @@ def main():
 
     # TIA and follower, static and small-signal, and the comparator
     text = run_spice(folder, write_deck(folder, "tia", header, netlist))
-    params.update(fit_static(read_table(folder / "tia_dc.txt")))
+    params.update(fit_static(read_dc_points(text)))
     params.update(fit_dynamics(read_table(folder / "tia_ac.txt")))
     params.update(fit_comparator(read_table(folder / "tia_tran.txt"), vdd))
     rest = params["tia_rest_v"]

@@ -42,6 +42,15 @@ def test_static_fit_recovers_polynomials():
     assert params["fol_gain"] == pytest.approx(0.83, rel=1e-6)
 
 
+def test_dc_points_parse_and_count():
+    lines = [f"dc_point {25 * k}u {0.4 + 1e-3 * k:.6f} {0.1 + 7e-4 * k:.6f}" for k in range(17)]
+    table = bench.read_dc_points("noise\n" + "\n".join(lines) + "\n")
+    assert table["current"][4] == pytest.approx(100e-6)
+    assert table["v(trk)"][16] == pytest.approx(0.1112)
+    with pytest.raises(bench.BenchError):
+        bench.read_dc_points("\n".join(lines[:-1]))
+
+
 @pytest.mark.parametrize("known", [(64e6, 56e6, 420e6, 0.85, 1.4e9), (30e6, 40e6, 250e6, 0.55, 2.5e9)])
 def test_front_end_fit(known):
     frequency = np.logspace(6, 10, 161)

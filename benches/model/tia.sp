@@ -41,12 +41,20 @@ set wr_vecnames
 set wr_singlescale
 save tia_out trk xa.x0_held trig vth
 
-* static transfer over the range and a little beyond
-dc isensor 0 0.4m 0.01m
-wrdata tia_dc.txt v(tia_out) v(trk) v(xa.x0_held)
+* static transfer over the range and a little beyond, one operating point a current
+* A dc sweep here took, at one or two points, the solution of the point four steps on.
+foreach i_now 0u 25u 50u 75u 100u 125u 150u 175u 200u 225u 250u 275u 300u 325u 350u 375u 400u
+  alter isensor dc = $i_now
+  op
+  let tia_now = v(tia_out)
+  let trk_now = v(trk)
+  echo "dc_point $i_now $&tia_now $&trk_now"
+end
 
-* comparator threshold 30 mV above rest, set here while the sweep's vectors are current
-let rest = v(tia_out)[0]
+* comparator threshold 30 mV above rest
+alter isensor dc = 0
+op
+let rest = v(tia_out)
 let vth_level = rest + 0.03
 alter vvth dc = $&vth_level
 print rest

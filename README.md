@@ -99,6 +99,9 @@ make typical    # the whole channel at tt: one pulse sampled, held, read out, pl
 make layout     # draw the array, then DRC, LVS, extraction and its droop row
 make test       # measurement tests, then signoff run on each configuration in signoff/
 make corners    # make test's sign-off runs, then the crossed corners of doc/corners.rst
+make model      # the model fitted and compared with the transistors at every corner
+make flow       # the controller through the stock OpenROAD flow, with its slack
+make datasheet  # the datasheet's figure table and plots, after make test
 ```
 
 `make typical` builds the controller for the co-simulation, a Python
@@ -225,6 +228,67 @@ followers' well on the line stands as a 250 fF estimate outside the array, in
 `hansamp_channel` and in every bench that loads the line. The picture above
 comes from `scripts/plot_layout.py` on the built GDS.
 
+## Model
+
+`model/hansamp_model.sv` is a real-number SystemVerilog model of the
+channel, driven by the same controller signals as the transistors (ck_p,
+ck_n, run, ring_reset, rsel) and giving q, trig and the line. Its front end
+is the sensor current through a low-frequency doublet, two complex poles and
+a real pole, then the TIA's static transfer (a cubic) and the follower's
+(a quadratic). A tracking cell follows trk through one pole and samples on
+its own strobe instant (a common delay from the clock edge plus its own
+skew), or at hold on a stop, with a kT/C draw from a seeded generator. A held
+value droops as dv/dt = a + b v, and the line reads it through one gain and
+offset. The ring and clock generator follow the netlists' structure: the
+three-latch run synchronisers, one phase edge a latch, and hold in place of
+the next phase edge. The record testbench `model/hansamp_model_tb.sv`
+drives it from a text stimulus and writes each sample, stop and read.
+
+The model bench (`scripts/model_bench.py`, a command bench of
+`signoff/hansamp.toml`) fits every parameter at the corner that `signoff`
+gives it, from block runs through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`
+(decks in `benches/model/`):
+
+| Deck | Blocks | Parameters |
+|---|---|---|
+| cap | one cap_cmim of the drawn size | cell capacitance, with the extracted wiring on cell 0's held node |
+| tia | TIA, comparator, extracted array with two cells tracking | static transfer (17 operating points), doublet, poles and cell pole (AC at 0.15 mA), comparator delay and hysteresis |
+| array | TIA and extracted array | readout gain and offset against trk at the sampling instant, idle line, droop of three cells over 4 us |
+| strobes | clock generator, ring, extracted array | strobe delay from the clock edge, the 32 skews, the hold delay |
+
+It then runs the model and a short transistor run of the same 0.3 mA pulse
+(`benches/model/pulse.sp`, the whole channel with bench-driven run, reset
+and read selects), reads the oldest record cell and the three cells around
+the peak in both at 8 MHz, and prints the recorded peak of each over that
+baseline and their difference, `peak_error_pct` (row model_agreement). It
+also prints `sndr_db` (stretch row sndr): 40 records of a 50 MHz tone from
+0.025 to 0.325 mA, stopped at every cell and phase, read out at 8 MHz, each
+sample placed at its nominal instant, and one sine fitted to all. The fitted
+parameters are kept in the run folder (model.params) and printed. `make
+model` runs the bench at every corner and prints the table of parameters
+and figures (`scripts/model_table.py`).
+
+## Controller bench and flow
+
+`tests/controller/hansamp_ctrl_tb.sv` is the controller's self-checking
+bench around the model: arming, triggers at 32 phases of the 250 MHz clock,
+delay_steps of 0, 1 and 255, triggers soon after arming and during readout,
+re-arming right after a readout, reset in every state, and the stop position
+and read order against the model's frozen ring for all 32 stop cells.
+`tests/controller/reset_tb.sv` holds reset with every input unknown, releases
+it, and counts every output bit that is X or Z at any clock edge afterwards.
+`tests/controller/run.py` runs both and prints `failures` and
+`reset_unknowns` (rows logic_bench and logic_reset).
+
+`flow/run_flow.py` takes the controller through the stock OpenROAD flow on
+ihp-sg13g2 (`flow/config.mk`, `flow/hansamp_ctrl.sdc`) with the slow and
+fast corners, then times the routed design at each corner alone with a 5%
+derate, and prints `route_violations`, `setup_slack_ns` and `hold_slack_ns`
+(rows logic_routing, logic_setup and logic_hold). trig clocks the catch flop
+and is asynchronous to clk; the SDC gives it its own clock and bounds its
+crossings, with the reasons beside each exception. `make flow` runs it
+alone.
+
 ## Planted faults
 
 Each fault is a patch that `signoff` applies to a copy of the project, and
@@ -234,6 +298,8 @@ each patch's first lines say that it is a deliberate test bug.
 |---|---|---|---|
 | `tests/faults/switch_pmos_gate.patch` | the PMOS half of the sampling switch takes its gate from track instead of track_b, in the cell netlist and in the drawing | `signoff/hansamp_array.toml` | droop row |
 | `tests/faults/held_via_missing.patch` | the via from each held plate to its follower gate is left out of the drawing | `signoff/hansamp_array.toml` | lvs |
+| `tests/faults/channel_well_unit.patch` | the n-well estimate on the line in `hansamp_channel` typed in picofarads | `signoff/hansamp.toml` | model_agreement |
+| `tests/faults/ctrl_read_order.patch` | the readout starts at the newer stop cell instead of the cell after it | `signoff/hansamp.toml` | logic_bench |
 
 ## Documents
 
@@ -241,3 +307,4 @@ each patch's first lines say that it is a deliberate test bug.
 - `doc/design_review.rst`: the findings of the plan's review and what covers each.
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `doc/corners.rst`: the crossed corners, run outside CI by `make corners`.
+- `doc/datasheet.rst`: the user guide and datasheet; its figure table and plots are made by `make datasheet` from the sign-off runs.
