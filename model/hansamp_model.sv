@@ -22,7 +22,12 @@ module hansamp_model (
     localparam real PI = 3.141592653589793;
     localparam real BOLTZMANN_J_PER_K = 1.380649e-23;
     localparam real TRACK_STEP_S = 5.0e-12;
-    localparam real IDLE_STEP_S = 100.0e-12;
+    localparam longint IDLE_STEP_FS = 100000;
+    localparam real FS_PER_NS = 1.0e6;
+    localparam real IDLE_STEP_NS = IDLE_STEP_FS / FS_PER_NS;
+    localparam real S_PER_FS = 1.0e-15;
+    localparam real SETTLED_V = 1.0e-9;
+    localparam real LEVEL_MARGIN_V = 1.0e-6;
     localparam logic [CELLS-1:0] TOKEN_AT_ZERO = 32'h0000_0003;
     localparam logic [CELLS-1:0] MASTERS = 32'h5555_5555;
 
@@ -46,18 +51,32 @@ module hansamp_model (
     // front end: doublet state, two-pole output and its slope, third-pole output, and the sensor
     // current held since the last update
     real doublet_a, filtered_a, slope_a_per_s, pole3_a, held_input_a, state_time_s, trk_v;
-    real w0_rad_per_s, sigma_per_s, beta_sq_per_s2, beta_per_s;
-    real filter_step_s, filter_cosine, filter_sine_s, filter_decay;
-    bit comparator_high;
+    longint state_fs;
+    real w0_rad_per_s, sigma_per_s, beta_sq_per_s2, beta_per_s, doublet_ratio;
+    bit comparator_high, at_rest;
+
+    // coefficients of the last step length: the filter's error and slope terms, and the decay
+    // and ramp terms of the doublet, the third pole and the tracking cells
+    longint step_fs = -1;
+    real step_s, error_to_error, slope_to_error, error_to_slope, slope_to_slope;
+    real doublet_decay, pole3_decay, pole3_ramp, cell_decay, cell_ramp;
 
     // cells: capacitor voltage at cap_time_s, switch state, samples taken
+    // A tracking cell's capacitor is kept as its offset from a reference capacitor that follows
+    // trk while any cell tracks. The offset only decays with cell_tau_s, so that each step moves
+    // the reference alone and a cell is evaluated when its switch opens.
     real cap_v [CELLS];
     real cap_time_s [CELLS];
+    real cap_offset_v [CELLS];
+    real reference_cap_v;
     bit [CELLS-1:0] switch_on;
     int read_j = -1;
-    int tracking [CELLS];
     int tracking_count;
     int unsigned sample_count [CELLS];
+
+    // the line of a single held cell, linear in time without droop_b
+    bit line_linear;
+    real line_start_v, line_time_ns, line_rate_v_per_ns;
 
     // clock generator and ring
     bit run_n1, run_n2, enable_1, run_p1, run_p2, enable_2;
@@ -145,59 +164,48 @@ module hansamp_model (
         sigma_per_s = w0_rad_per_s / (2.0 * tia_q);
         beta_sq_per_s2 = sigma_per_s * sigma_per_s - w0_rad_per_s * w0_rad_per_s;
         beta_per_s = $sqrt(beta_sq_per_s2 < 0.0 ? -beta_sq_per_s2 : beta_sq_per_s2);
-        filter_step_s = -1.0;
+        doublet_ratio = tia_pole_hz / tia_zero_hz;
     endtask
 
-    // compute the terms of one step length
-    task set_filter_step(real step_s);
+    // compute the coefficients of a new step length
+    // With real poles, the decay and the hyperbolic terms are formed from the two exponentials,
+    // so that a long step cannot overflow cosh and sinh.
+    task set_step(longint length_fs);
+        real decay, cosine, sine_s, slow, fast, tau_s;
+        step_fs = length_fs;
+        step_s = length_fs * S_PER_FS;
         if (beta_sq_per_s2 > 0.0) begin
-            filter_cosine = $cosh(beta_per_s * step_s);
-            filter_sine_s = $sinh(beta_per_s * step_s) / beta_per_s;
-        end else if (beta_sq_per_s2 < 0.0) begin
-            filter_cosine = $cos(beta_per_s * step_s);
-            filter_sine_s = $sin(beta_per_s * step_s) / beta_per_s;
+            slow = $exp(-(sigma_per_s - beta_per_s) * step_s);
+            fast = $exp(-(sigma_per_s + beta_per_s) * step_s);
+            decay = 1.0;
+            cosine = 0.5 * (slow + fast);
+            sine_s = 0.5 * (slow - fast) / beta_per_s;
         end else begin
-            filter_cosine = 1.0;
-            filter_sine_s = step_s;
+            decay = $exp(-sigma_per_s * step_s);
+            if (beta_sq_per_s2 < 0.0) begin
+                cosine = $cos(beta_per_s * step_s);
+                sine_s = $sin(beta_per_s * step_s) / beta_per_s;
+            end else begin
+                cosine = 1.0;
+                sine_s = step_s;
+            end
         end
-        filter_decay = $exp(-sigma_per_s * step_s);
-        filter_step_s = step_s;
+        error_to_error = decay * (cosine + sigma_per_s * sine_s);
+        slope_to_error = decay * sine_s;
+        error_to_slope = -decay * w0_rad_per_s * w0_rad_per_s * sine_s;
+        slope_to_slope = decay * (cosine - sigma_per_s * sine_s);
+
+        doublet_decay = $exp(-2.0 * PI * tia_pole_hz * step_s);
+        tau_s = 1.0 / (2.0 * PI * tia_f3_hz);
+        pole3_decay = $exp(-step_s / tau_s);
+        pole3_ramp = tau_s * (1.0 - pole3_decay) / step_s;
+        cell_decay = $exp(-step_s / cell_tau_s);
+        cell_ramp = cell_tau_s * (1.0 - cell_decay) / step_s;
     endtask
 
-    // advance the two-pole filter, exact for a held input
-    task advance_filter(real input_a, real step_s);
-        real error_a;
-        if (step_s != filter_step_s)
-            set_filter_step(step_s);
-        error_a = filtered_a - input_a;
-        filtered_a = input_a + filter_decay
-            * (error_a * filter_cosine + (slope_a_per_s + sigma_per_s * error_a) * filter_sine_s);
-        slope_a_per_s = filter_decay * (slope_a_per_s * filter_cosine
-            - (sigma_per_s * slope_a_per_s + w0_rad_per_s * w0_rad_per_s * error_a) * filter_sine_s);
-    endtask
-
-    // pass the current through the low-frequency doublet, (1 + s/wz) / (1 + s/wp)
-    // The doublet's own lag is held over the step, which the 5 ps steps of sampling keep small.
-    function real doublet_out_a(real input_a);
-        real ratio;
-        ratio = tia_pole_hz / tia_zero_hz;
-        return ratio * input_a + (1.0 - ratio) * doublet_a;
-    endfunction
-
-    // follow an input that moves linearly over the step through one real pole
-    function real one_pole(real start, real input_start, real input_end, real tau_s, real step_s);
-        real decay, rate;
-        decay = $exp(-step_s / tau_s);
-        rate = (input_end - input_start) / step_s;
-        return input_end + (start - input_start) * decay - rate * tau_s * (1.0 - decay);
-    endfunction
-
-    // follow trk through the switch, trk linear over the step
-    function real track_v(real start_v, real trk_start_v, real trk_end_v, real step_s);
-        real decay, trk_rate_v_per_s;
-        decay = $exp(-step_s / cell_tau_s);
-        trk_rate_v_per_s = (trk_end_v - trk_start_v) / step_s;
-        return trk_end_v + (start_v - trk_start_v) * decay - trk_rate_v_per_s * cell_tau_s * (1.0 - decay);
+    // take the magnitude of a real
+    function real magnitude(real value);
+        return value < 0.0 ? -value : value;
     endfunction
 
     // droop the held charge
@@ -214,10 +222,10 @@ module hansamp_model (
         return $sqrt(BOLTZMANN_J_PER_K * temp_k / cell_cap_f) * $dist_normal(seed, 0, 1000000) * 1.0e-6;
     endfunction
 
-    // evaluate one capacitor
+    // evaluate one capacitor, a tracking one as of the last advance
     function real cap_at_v(int j, real time_s);
         if (switch_on[j])
-            return cap_v[j];
+            return reference_cap_v + cap_offset_v[j] * $exp(-(state_time_s - cap_time_s[j]) / cell_tau_s);
         return droop_v(cap_v[j], time_s - cap_time_s[j]);
     endfunction
 
@@ -251,12 +259,14 @@ module hansamp_model (
     endfunction
 
     // compare tia_out with vth, the crossing placed within the step
+    // A resting tia_out only switches the comparator on a new vth, so the crossing is placed at
+    // the end of the step, which is the instant vth moved.
     task compare_threshold(real start_v, real step_s);
         real level_v, fraction, delay_s;
         if (comparator_high ? tia_out >= vth - trig_hyst_v : tia_out < vth)
             return;
         level_v = comparator_high ? vth - trig_hyst_v : vth;
-        fraction = (tia_out == start_v) ? 1.0 : (level_v - start_v) / (tia_out - start_v);
+        fraction = (tia_out == start_v || at_rest) ? 1.0 : (level_v - start_v) / (tia_out - start_v);
         fraction = fraction < 0.0 ? 0.0 : (fraction > 1.0 ? 1.0 : fraction);
         delay_s = trig_delay_s - (1.0 - fraction) * step_s;
         delay_s = delay_s < 0.0 ? 0.0 : delay_s;
@@ -265,49 +275,100 @@ module hansamp_model (
     endtask
 
     // advance the front end and every tracking cell to now
+    // The doublet's output is held over the step, which the 5 ps steps of sampling keep small,
+    // and the third pole and the tracking cells take their inputs as linear over the step.
     task advance;
-        real now_s, step_s, trk_start_v, tia_start_v, two_pole_start_a;
-        now_s = $realtime / NS_PER_S;
-        step_s = now_s - state_time_s;
-        if (step_s > 0.0) begin
+        real now_ns, trk_start_v, tia_start_v, two_pole_start_a, driven_a, error_a, swing_v;
+        longint now_fs;
+        now_ns = $realtime;
+        now_fs = longint'(now_ns * FS_PER_NS);
+        if (now_fs > state_fs) begin
+            if (now_fs - state_fs != step_fs)
+                set_step(now_fs - state_fs);
             trk_start_v = trk_v;
             tia_start_v = tia_out;
             two_pole_start_a = filtered_a;
-            advance_filter(doublet_out_a(held_input_a), step_s);
-            doublet_a = one_pole(doublet_a, held_input_a, held_input_a, 1.0 / (2.0 * PI * tia_pole_hz), step_s);
-            pole3_a = one_pole(pole3_a, two_pole_start_a, filtered_a, 1.0 / (2.0 * PI * tia_f3_hz), step_s);
-            tia_out = tia_static_v(pole3_a);
-            trk_v = follower_v(tia_out);
-            for (int i = 0; i < tracking_count; i++) begin
-                cap_v[tracking[i]] = track_v(cap_v[tracking[i]], trk_start_v, trk_v, step_s);
-                cap_time_s[tracking[i]] = now_s;
-            end
-            compare_threshold(tia_start_v, step_s);
-            state_time_s = now_s;
+
+            // filter the held current through the doublet, the two poles and the third pole
+            driven_a = doublet_ratio * held_input_a + (1.0 - doublet_ratio) * doublet_a;
+            error_a = filtered_a - driven_a;
+            filtered_a = driven_a + error_a * error_to_error + slope_a_per_s * slope_to_error;
+            slope_a_per_s = error_a * error_to_slope + slope_a_per_s * slope_to_slope;
+            doublet_a = held_input_a + (doublet_a - held_input_a) * doublet_decay;
+            pole3_a = filtered_a + (pole3_a - two_pole_start_a) * pole3_decay
+                - (filtered_a - two_pole_start_a) * pole3_ramp;
+
+            // map it onto tia_out and trk
+            tia_out = tia_rest_v + pole3_a * (tia_rt_ohm + pole3_a * (tia_k2_v_per_a2 + pole3_a * tia_k3_v_per_a3));
+            swing_v = tia_out - tia_rest_v;
+            trk_v = tia_rest_v - fol_shift_v + swing_v * (fol_gain + fol_k2_per_v * swing_v);
+
+            // move the tracking reference
+            if (tracking_count > 0)
+                reference_cap_v = trk_v - (trk_v - trk_start_v) * cell_ramp
+                    + (reference_cap_v - trk_start_v) * cell_decay;
+
+            // place a comparator crossing
+            if (comparator_high ? tia_out < vth - trig_hyst_v : tia_out >= vth)
+                compare_threshold(tia_start_v, step_s);
+            state_fs = now_fs;
+            state_time_s = now_ns / NS_PER_S;
         end
+        if (i_sensor != held_input_a)
+            at_rest = 1'b0;
         held_input_a = i_sensor;
     endtask
+
+    // tell whether the front end rests at its held input
+    // It rests when every state lies within SETTLED_V of its final value, counted at tia_out,
+    // and tia_out lies at least LEVEL_MARGIN_V inside the side the comparator stands for, so
+    // that no crossing can be missed while the grid sleeps.
+    function bit front_end_at_rest;
+        real deviation_a, reach_a, gain_v_per_a, level_v;
+        level_v = comparator_high ? vth - trig_hyst_v : vth;
+        if (comparator_high ? tia_out < level_v + LEVEL_MARGIN_V : tia_out > level_v - LEVEL_MARGIN_V)
+            return 1'b0;
+        deviation_a = magnitude(doublet_a - held_input_a);
+        deviation_a = deviation_a + magnitude(filtered_a - held_input_a);
+        deviation_a = deviation_a + magnitude(slope_a_per_s) / w0_rad_per_s;
+        deviation_a = deviation_a + magnitude(pole3_a - held_input_a);
+        reach_a = magnitude(held_input_a) + deviation_a;
+        gain_v_per_a = magnitude(tia_rt_ohm) + reach_a * (2.0 * magnitude(tia_k2_v_per_a2)
+            + 3.0 * magnitude(tia_k3_v_per_a3) * reach_a);
+        return deviation_a * gain_v_per_a < SETTLED_V;
+    endfunction
 
     // open or close one cell's switch
     task set_switch(int j, bit closed);
         if (closed == switch_on[j])
             return;
         advance();
+        cap_v[j] = cap_at_v(j, state_time_s);
         if (closed) begin
-            cap_v[j] = cap_at_v(j, state_time_s);
-            tracking[tracking_count] = j;
+            if (tracking_count == 0)
+                reference_cap_v = cap_v[j];
+            cap_offset_v[j] = cap_v[j] - reference_cap_v;
             tracking_count++;
         end else begin
             cap_v[j] = cap_v[j] + ktc_noise_v();
-            for (int i = 0; i < tracking_count; i++)
-                if (tracking[i] == j)
-                    tracking[i] = tracking[tracking_count - 1];
             tracking_count--;
         end
         cap_time_s[j] = state_time_s;
         switch_on[j] = closed;
         if (!closed)
             sample_count[j]++;
+        if (j == read_j)
+            set_line_law();
+    endtask
+
+    // set the line's law for the grid updates
+    task set_line_law;
+        line_linear = read_j >= 0 && !switch_on[read_j] && droop_b_per_s == 0.0;
+        if (line_linear) begin
+            line_start_v = read_offset_v + read_gain * cap_v[read_j];
+            line_time_ns = cap_time_s[read_j] * NS_PER_S;
+            line_rate_v_per_ns = read_gain * droop_a_v_per_s / NS_PER_S;
+        end
     endtask
 
     // settle every node at the present sensor current
@@ -317,7 +378,9 @@ module hansamp_model (
         filtered_a = i_sensor;
         pole3_a = i_sensor;
         slope_a_per_s = 0.0;
+        at_rest = 1'b0;
         state_time_s = $realtime / NS_PER_S;
+        state_fs = longint'($realtime * FS_PER_NS);
         tia_out = tia_static_v(pole3_a);
         trk_v = follower_v(tia_out);
         for (int j = 0; j < CELLS; j++) begin
@@ -326,6 +389,7 @@ module hansamp_model (
         end
         comparator_high = 1'b0;
         read_j = single_selection();
+        set_line_law();
         out = line_v(state_time_s);
     endtask
 
@@ -377,14 +441,41 @@ module hansamp_model (
         params_loaded = 1'b1;
     end
 
-    // step the front end every 100 ps
-    always begin
+    // step the front end on a 100 ps grid while it moves or a cell tracks
+    // At rest and with no cell selected, the loop sleeps until the sensor current, vth, the
+    // selection or a switch changes, and the next advance spans the whole wait in one step. It
+    // comes back onto the same grid, so that a moving front end is stepped at the same instants
+    // whether or not it rested before. A selected cell keeps the grid because its line droops.
+    always begin : idle_steps
+        longint now_fs;
         wait (params_loaded);
-        #(IDLE_STEP_S * NS_PER_S);
-        advance();
+        if (at_rest && switch_on == '0 && rsel == '0) begin
+            @(i_sensor or vth or rsel or switch_on);
+            now_fs = longint'($realtime * FS_PER_NS);
+            #((IDLE_STEP_FS - now_fs % IDLE_STEP_FS) / FS_PER_NS);
+        end else begin
+            // move the line alone while the front end rests and one held cell is selected
+            #(IDLE_STEP_NS);
+            while (at_rest && line_linear && switch_on == '0) begin
+                out = line_start_v + line_rate_v_per_ns * ($realtime - line_time_ns);
+                #(IDLE_STEP_NS);
+            end
+        end
+        if (!at_rest || switch_on != '0) begin
+            advance();
+            at_rest = switch_on == '0 && front_end_at_rest();
+        end
         if (rsel != '0)
-            out = line_v(state_time_s);
+            out = line_linear ? line_start_v + line_rate_v_per_ns * ($realtime - line_time_ns)
+                : line_v($realtime / NS_PER_S);
     end
+
+    // take a new threshold at once if the front end rests, and wake the grid
+    always @(vth)
+        if (params_loaded && at_rest) begin
+            advance();
+            at_rest = 1'b0;
+        end
 
     // step every 5 ps while a cell tracks
     always begin
@@ -405,6 +496,7 @@ module hansamp_model (
         if (params_loaded) begin
             advance();
             read_j = single_selection();
+            set_line_law();
             out = line_v(state_time_s);
         end
 

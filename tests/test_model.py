@@ -346,3 +346,66 @@ def test_bad_parameters_stop_the_run(vvp, tmp_path, case, message):
     assert result.returncode != 0
     assert "FATAL" in result.stdout + result.stderr
     assert message in result.stdout + result.stderr
+
+
+REST_BENCH = """`timescale 1ns / 1fs
+module rest_tb;
+    real i_sensor = 0.0, vth = {vth_high}, out, tia_out;
+    logic ck_p = 1'b0, ck_n = 1'b1, run = 1'b0, ring_reset = 1'b1;
+    logic [31:0] rsel = '0, q;
+    logic trig;
+
+    hansamp_model channel (.i_sensor(i_sensor), .vth(vth), .ck_p(ck_p), .ck_n(ck_n), .run(run),
+                           .ring_reset(ring_reset), .rsel(rsel), .q(q), .trig(trig), .out(out),
+                           .tia_out(tia_out));
+
+    always @(trig)
+        if ($realtime > 0)
+            $display("trig %b %.7f", trig, $realtime);
+
+    initial begin
+        #100.05 i_sensor = 0.1e-3;
+        #200 i_sensor = 0.0;
+        #2000 i_sensor = 0.1e-3;
+        #200 i_sensor = 0.0;
+        #2000 vth = {vth_low};
+        #1000 vth = {vth_high};
+        #1000 $display("tia_out %.12f", tia_out);
+        $finish;
+    end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("tia_q", [0.7, 0.4])
+def test_rest_keeps_trigger_and_threshold(tmp_path, tia_q):
+    """Steps after a short and a long quiet stretch, then vth moved across a resting tia_out."""
+    params = read_params(PARAMS)
+    rest = params["tia_rest_v"]
+    delay_ns = params["trig_delay_s"] * 1e9
+    bench = tmp_path / "rest_tb.sv"
+    bench.write_text(REST_BENCH.format(vth_high=rest + 0.03, vth_low=rest - 0.01))
+    params_path = write_params(tmp_path / "model.params", drop="tia_q", extra=f"tia_q {tia_q}")
+    binary = str(tmp_path / "rest_tb.vvp")
+    print(f"compiling the rest bench, tia_q {tia_q}")
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", binary, "-s", "rest_tb", SOURCES[0], str(bench)], check=True)
+    result = subprocess.run(["vvp", "-n", binary, f"+model_params={params_path}", "+model_seed=1"],
+                            capture_output=True, text=True, timeout=120)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+    edges = [(line.split()[1], float(line.split()[2])) for line in result.stdout.splitlines()
+             if line.startswith("trig ")]
+    final = [float(line.split()[1]) for line in result.stdout.splitlines() if line.startswith("tia_out ")]
+    assert [level for level, _ in edges] == ["1", "0", "1", "0", "1", "0"]
+    times = [time_ns for _, time_ns in edges]
+
+    # the same step after 0.1 us and after 2 us of rest
+    print(f"latency {times[0] - 100.05:.4f} ns and {times[2] - 2300.05:.4f} ns, "
+          f"high for {times[1] - times[0]:.4f} ns and {times[3] - times[2]:.4f} ns")
+    assert times[0] - 100.05 == pytest.approx(times[2] - 2300.05, abs=1e-4)
+    assert times[1] - 300.05 == pytest.approx(times[3] - 2500.05, abs=1e-4)
+
+    # vth moved across the resting tia_out, taken within one 100 ps step
+    for edge, moved in ((4, 4500.05), (5, 5500.05)):
+        assert moved + delay_ns <= times[edge] <= moved + 0.1 + delay_ns
+    assert len(final) == 1 and final[0] == pytest.approx(rest, abs=1e-8)

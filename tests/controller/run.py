@@ -16,7 +16,7 @@ BENCH = "tests/controller/hansamp_ctrl_tb.sv"
 RESET_TEST = "tests/controller/reset_tb.sv"
 PARAMS = "tests/cases/model_tt.params"
 SEED = 1
-PARTS = ("1", "2")
+HALVES = ("1", "2")
 FIGURE_LINE = re.compile(r"^\s*[A-Za-z_]\w*\s*=")
 
 
@@ -106,6 +106,7 @@ def main():
     parser = argparse.ArgumentParser(description="hansamp controller bench around the model, and its reset test")
     parser.add_argument("--params", default=PARAMS, help="model parameter file, from the project root")
     parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--split", action="store_true", help="run the bench's two halves side by side")
     args = parser.parse_args()
 
     work = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "controller", "run")
@@ -127,27 +128,28 @@ def main():
         finish(process, reader, "reset test")
         unknowns = parse_count(reset_lines, "reset_unknowns")
 
-        # bench, its two halves side by side
-        print(f"bench with {args.params}, seed {args.seed}, parts {' and '.join(PARTS)} side by side", flush=True)
+        # bench, whole or its two halves side by side
+        parts = HALVES if args.split else ("all",)
+        print(f"bench with {args.params}, seed {args.seed}, part {' and '.join(parts)}", flush=True)
         runs = []
-        for part in PARTS:
+        for part in parts:
             lines = []
             command = ["vvp", "-n", bench_vvp, f"+model_params={args.params}", f"+model_seed={args.seed}", f"+part={part}"]
             runs.append((part, lines) + start(command, f"part {part}", lines))
         for part, lines, process, reader in runs:
             finish(process, reader, f"bench part {part}")
-
-        # combine the parts
         failures = 0
-        stop_masks = []
-        phase_masks = []
         for part, lines, process, reader in runs:
             failures += parse_count(lines, "failures")
-            stop_masks.append(parse_mask(lines, "stop cells seen", 8))
-            phase_masks.append(parse_mask(lines, "trigger phases seen", 4))
-        for line in coverage_misses(stop_masks, phase_masks):
-            print(line)
-            failures += 1
+
+        # check the sweep's coverage over both halves
+        # The whole bench checks its own coverage and counts a gap among its failures.
+        if args.split:
+            stop_masks = [parse_mask(lines, "stop cells seen", 8) for _, lines, _, _ in runs]
+            phase_masks = [parse_mask(lines, "trigger phases seen", 4) for _, lines, _, _ in runs]
+            for line in coverage_misses(stop_masks, phase_masks):
+                print(line)
+                failures += 1
     except (BenchError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
