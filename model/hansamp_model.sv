@@ -35,7 +35,8 @@ module hansamp_model (
     real tia_rest_v, tia_rt_ohm, tia_k2_v_per_a2, tia_k3_v_per_a3, tia_f0_hz, tia_q;
     real tia_zero_hz, tia_pole_hz, tia_f3_hz;
     real fol_shift_v, fol_gain, fol_k2_per_v;
-    real cell_tau_s, cell_cap_f, temp_k, droop_a_v_per_s, droop_b_per_s;
+    real cell_tau_s, cell_tau_ref_v, cell_tau_slope_per_v, cell_tau_curve_per_v2;
+    real cell_cap_f, temp_k, droop_a_v_per_s, droop_b_per_s;
     real read_gain, read_offset_v, line_idle_v;
     real strobe_delay_s, hold_delay_s, trig_delay_s, trig_hyst_v;
     real skew_s [CELLS];
@@ -59,15 +60,19 @@ module hansamp_model (
     // and ramp terms of the doublet, the third pole and the tracking cells
     longint step_fs = -1;
     real step_s, error_to_error, slope_to_error, error_to_slope, slope_to_slope;
-    real doublet_decay, pole3_decay, pole3_ramp, cell_decay, cell_ramp;
+    real doublet_decay, pole3_decay, pole3_ramp;
 
     // cells: capacitor voltage at cap_time_s, switch state, samples taken
     // A tracking cell's capacitor is kept as its offset from a reference capacitor that follows
-    // trk while any cell tracks. The offset only decays with cell_tau_s, so that each step moves
-    // the reference alone and a cell is evaluated when its switch opens.
+    // trk while any cell tracks. The switch's time constant depends on the trk level, which all
+    // tracking cells share, so an offset decays by the time integral of 1/tau (track_log) since
+    // its switch closed; each step moves the reference alone and a cell is evaluated when its
+    // switch opens.
     real cap_v [CELLS];
     real cap_time_s [CELLS];
     real cap_offset_v [CELLS];
+    real cap_log [CELLS];
+    real track_log;
     real reference_cap_v;
     bit [CELLS-1:0] switch_on;
     int read_j = -1;
@@ -199,13 +204,18 @@ module hansamp_model (
         tau_s = 1.0 / (2.0 * PI * tia_f3_hz);
         pole3_decay = $exp(-step_s / tau_s);
         pole3_ramp = tau_s * (1.0 - pole3_decay) / step_s;
-        cell_decay = $exp(-step_s / cell_tau_s);
-        cell_ramp = cell_tau_s * (1.0 - cell_decay) / step_s;
     endtask
 
     // take the magnitude of a real
     function real magnitude(real value);
         return value < 0.0 ? -value : value;
+    endfunction
+
+    // place the switch's time constant at a trk level
+    function real cell_tau_at(real level_v);
+        real offset_v;
+        offset_v = level_v - cell_tau_ref_v;
+        return cell_tau_s * $exp(offset_v * (cell_tau_slope_per_v + offset_v * cell_tau_curve_per_v2));
     endfunction
 
     // droop the held charge
@@ -225,7 +235,7 @@ module hansamp_model (
     // evaluate one capacitor, a tracking one as of the last advance
     function real cap_at_v(int j, real time_s);
         if (switch_on[j])
-            return reference_cap_v + cap_offset_v[j] * $exp(-(state_time_s - cap_time_s[j]) / cell_tau_s);
+            return reference_cap_v + cap_offset_v[j] * $exp(cap_log[j] - track_log);
         return droop_v(cap_v[j], time_s - cap_time_s[j]);
     endfunction
 
@@ -279,6 +289,7 @@ module hansamp_model (
     // and the third pole and the tracking cells take their inputs as linear over the step.
     task advance;
         real now_ns, trk_start_v, tia_start_v, two_pole_start_a, driven_a, error_a, swing_v;
+        real cell_tau_now_s, cell_decay;
         longint now_fs;
         now_ns = $realtime;
         now_fs = longint'(now_ns * FS_PER_NS);
@@ -304,9 +315,13 @@ module hansamp_model (
             trk_v = tia_rest_v - fol_shift_v + swing_v * (fol_gain + fol_k2_per_v * swing_v);
 
             // move the tracking reference
-            if (tracking_count > 0)
-                reference_cap_v = trk_v - (trk_v - trk_start_v) * cell_ramp
+            if (tracking_count > 0) begin
+                cell_tau_now_s = cell_tau_at(trk_start_v);
+                cell_decay = $exp(-step_s / cell_tau_now_s);
+                reference_cap_v = trk_v - (trk_v - trk_start_v) * cell_tau_now_s * (1.0 - cell_decay) / step_s
                     + (reference_cap_v - trk_start_v) * cell_decay;
+                track_log = track_log + step_s / cell_tau_now_s;
+            end
 
             // place a comparator crossing
             if (comparator_high ? tia_out < vth - trig_hyst_v : tia_out >= vth)
@@ -348,6 +363,7 @@ module hansamp_model (
             if (tracking_count == 0)
                 reference_cap_v = cap_v[j];
             cap_offset_v[j] = cap_v[j] - reference_cap_v;
+            cap_log[j] = track_log;
             tracking_count++;
         end else begin
             cap_v[j] = cap_v[j] + ktc_noise_v();
@@ -409,6 +425,9 @@ module hansamp_model (
         fol_gain = param("fol_gain");
         fol_k2_per_v = param("fol_k2_per_v");
         cell_tau_s = param("cell_tau_s");
+        cell_tau_ref_v = param("cell_tau_ref_v");
+        cell_tau_slope_per_v = param("cell_tau_slope_per_v");
+        cell_tau_curve_per_v2 = param("cell_tau_curve_per_v2");
         cell_cap_f = param("cell_cap_f");
         temp_k = param("temp_k");
         droop_a_v_per_s = param("droop_a_v_per_s");

@@ -158,29 +158,35 @@ def fit_front_end(frequency, response):
     return result.x[1:]
 
 
-def fit_one_pole(frequency, response):
-    """Time constant of the first-order low pass that best matches a response, with its gain fitted too."""
-    normalised = response / response[0].real
-    band = frequency <= 2e9
-
-    def residual(params):
-        error = normalised[band] - params[0] / (1.0 + 2j * math.pi * frequency[band] * params[1])
-        return np.concatenate([error.real, error.imag])
-
-    result = optimize.least_squares(residual, [1.0, 30e-12], bounds=([0.5, 1e-14], [2.0, 1e-8]),
-                                    x_scale=[1.0, 1e-11])
-    if not result.success:
-        raise BenchError("the cell's one-pole fit did not converge")
-    return result.x[1]
-
-
 def fit_dynamics(table):
     frequency = table[table_keys(table)[0]]
     trk = table["trk_re"] + 1j * table["trk_im"]
     held = table["held_re"] + 1j * table["held_im"]
     zero, pole, f0, q, f3 = fit_front_end(frequency, trk)
-    tau = fit_one_pole(frequency, held / trk)
-    return {"tia_f0_hz": f0, "tia_q": q, "tia_zero_hz": zero, "tia_pole_hz": pole, "tia_f3_hz": f3, "cell_tau_s": tau}
+    return {"tia_f0_hz": f0, "tia_q": q, "tia_zero_hz": zero, "tia_pole_hz": pole, "tia_f3_hz": f3}
+
+
+CELL_POLE = re.compile(r"^cell_pole (\S+?)u (\S+)$", re.M)
+
+
+def fit_cell_pole(text, static):
+    """The tracking cell's time constant against the trk level: ln tau quadratic about mid-range."""
+    poles = {round(float(current) * 1e-6, 9): float(tau) for current, tau in CELL_POLE.findall(text)}
+    currents = [current for current in static["current"] if current <= 0.35e-3 + 1e-9]
+    if any(round(current, 9) not in poles for current in currents):
+        raise BenchError(f"cell poles at {len(poles)} currents, not at every point of the static transfer")
+    level = np.array([np.interp(current, static["current"], static["v(trk)"]) for current in currents])
+    tau = np.array([poles[round(current, 9)] for current in currents])
+    if np.any(tau <= 0):
+        raise BenchError("a cell pole is not positive")
+    reference = float(np.interp(0.175e-3, static["current"], static["v(trk)"]))
+    curve, slope, log_tau = np.polyfit(level - reference, np.log(tau), 2)
+    fitted = np.exp(log_tau + slope * (level - reference) + curve * (level - reference) ** 2)
+    worst = np.max(np.abs(fitted / tau - 1))
+    if worst > 0.05:
+        raise BenchError(f"the cell pole lies {100 * worst:.1f}% off its fit")
+    return {"cell_tau_s": float(np.exp(log_tau)), "cell_tau_ref_v": reference,
+            "cell_tau_slope_per_v": float(slope), "cell_tau_curve_per_v2": float(curve)}
 
 
 # comparator
@@ -467,7 +473,9 @@ def main():
 
     # TIA and follower, static and small-signal, and the comparator
     text = run_spice(folder, write_deck(folder, "tia", header, netlist))
-    params.update(fit_static(read_dc_points(text)))
+    static = read_dc_points(text)
+    params.update(fit_static(static))
+    params.update(fit_cell_pole(text, static))
     params.update(fit_dynamics(read_table(folder / "tia_ac.txt")))
     params.update(fit_comparator(read_table(folder / "tia_tran.txt"), vdd))
     rest = params["tia_rest_v"]
@@ -508,7 +516,8 @@ def main():
     for slot, cell in enumerate(reads):
         slots[f"rs{cell}"] = f"{read_start + slot * SLOT:.6e}"
     deck_params = {"tpulse": f"{pulse_start:.6e}", "t_stop": f"{stop:.6e}", "t_end": f"{end:.6e}",
-                   "ncycles": int(stop / 1e-9) + CLOCK_AFTER_STOP, "vth_level": f"{vth:.6f}", **slots}
+                   "ncycles": int(stop / 1e-9) + CLOCK_AFTER_STOP, "vth_level": f"{vth:.6f}",
+                   "held_start": f"{rest - params['fol_shift_v']:.6f}", **slots}
     run_spice(folder, write_deck(folder, "pulse", header, netlist, deck_params, channel=True))
     transistor = read_table(folder / "pulse.txt")
     t = transistor[table_keys(transistor)[0]]

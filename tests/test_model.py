@@ -118,11 +118,16 @@ def reference_capacitor(params, stimulus, start_s, end_s, step_s=1e-12):
         swing = tia - rest
         return rest - params["fol_shift_v"] + params["fol_gain"] * swing + params["fol_k2_per_v"] * swing ** 2
 
+    def cell_tau(level):
+        offset = level - params["cell_tau_ref_v"]
+        return params["cell_tau_s"] * math.exp(offset * (params["cell_tau_slope_per_v"]
+                                                         + offset * params["cell_tau_curve_per_v2"]))
+
     def slope(state, current):
         doublet, filtered, rate, pole3, cap = state
         into_two_pole = ratio * current + (1 - ratio) * doublet
         return np.array([wp * (current - doublet), rate, w0 * w0 * (into_two_pole - filtered) - w0 / q * rate,
-                         w3 * (filtered - pole3), (trk(pole3) - cap) / params["cell_tau_s"]])
+                         w3 * (filtered - pole3), (trk(pole3) - cap) / cell_tau(trk(pole3))])
 
     times = np.arange(start_s, end_s, step_s)
     currents = pwl_current(stimulus, times)
@@ -267,6 +272,26 @@ def test_samples_match_reference_without_noise(vvp, reference, tmp_path):
     assert np.abs(residual).max() < 50e-6
 
 
+def test_level_dependent_switch_pole(vvp, tmp_path):
+    """A switch pole that grows tenfold over the range, as at ss_cold, against the reference."""
+    slow = write_params(tmp_path / "slow.params", drop=["temp_k", "cell_tau_slope_per_v", "cell_tau_curve_per_v2"],
+                        extra="temp_k 0\ncell_tau_slope_per_v 8\ncell_tau_curve_per_v2 4")
+    params = read_params(slow)
+    stimulus = read_stimulus(STIMULUS)
+    times, caps = reference_capacitor(params, stimulus, 20e-9, 50e-9)
+    flat_times, flat_caps = reference_capacitor(read_params(PARAMS), stimulus, 20e-9, 50e-9)
+    result, path = run_model(vvp, str(tmp_path), "slow.txt", params=slow)
+    assert result.returncode == 0
+    tracked = [(time_s, value) for time_s, _, value in read_record(path)["sample"]
+               if times[0] + 2e-9 < time_s < times[-1]]
+    residual = np.array([value - np.interp(time_s, times, caps) for time_s, value in tracked])
+    lag = np.array([np.interp(time_s, flat_times, flat_caps) - np.interp(time_s, times, caps) for time_s, _ in tracked])
+    print(f"{residual.size} samples: largest difference {np.abs(residual).max() * 1e6:.1f} uV, "
+          f"against {np.abs(lag).max() * 1e3:.2f} mV between the two poles")
+    assert np.abs(lag).max() > 1e-3
+    assert np.abs(residual).max() < 0.05 * np.abs(lag).max()
+
+
 def test_reads_follow_samples(pulse, reference):
     _, record = pulse
     params, stimulus, _, _ = reference
@@ -303,8 +328,9 @@ def test_ktc_noise_and_seeds(vvp, pulse, reference):
 
 
 def write_params(path, drop=None, extra=None):
+    dropped = [drop] if isinstance(drop, str) else list(drop or [])
     with open(PARAMS) as handle:
-        lines = [line for line in handle if drop is None or not line.startswith(drop + " ")]
+        lines = [line for line in handle if not any(line.startswith(name + " ") for name in dropped)]
     if extra:
         lines.append(extra + "\n")
     with open(path, "w") as handle:

@@ -60,12 +60,31 @@ def test_front_end_fit(known):
     assert fitted == pytest.approx(known, rel=1e-3)
 
 
-def test_one_pole_fit():
-    frequency = np.logspace(6, 10, 161)
-    response = 1 / (1 + 2j * math.pi * frequency * 42e-12)
-    tau = bench.fit_one_pole(frequency, response)
-    print(f"one-pole fit: {tau:.4g} s")
-    assert tau == pytest.approx(42e-12, rel=1e-3)
+def cell_pole_text(tau_of_level):
+    lines = []
+    for k in range(17):
+        current = 25e-6 * k
+        level = 0.1 + 800 * current
+        lines.append(f"dc_point {25 * k}u {0.4 + 900 * current:.6f} {level:.6f}")
+        lines.append(f"cell_pole {25 * k}u {tau_of_level(level):.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_cell_pole_fit():
+    text = cell_pole_text(lambda level: 60e-12 * math.exp(4.0 * (level - 0.24) + 6.0 * (level - 0.24) ** 2))
+    params = bench.fit_cell_pole(text, bench.read_dc_points(text))
+    print("cell pole fit", params)
+    assert params["cell_tau_ref_v"] == pytest.approx(0.24, abs=1e-6)
+    assert params["cell_tau_s"] == pytest.approx(60e-12, rel=1e-4)
+    assert params["cell_tau_slope_per_v"] == pytest.approx(4.0, rel=1e-3)
+    assert params["cell_tau_curve_per_v2"] == pytest.approx(6.0, rel=1e-2)
+
+
+def test_cell_pole_fit_fails_on_a_missing_level():
+    text = cell_pole_text(lambda level: 60e-12)
+    cut = "\n".join(line for line in text.split("\n") if not line.startswith("cell_pole 100u"))
+    with pytest.raises(bench.BenchError):
+        bench.fit_cell_pole(cut, bench.read_dc_points(cut))
 
 
 def test_comparator_fit():

@@ -1,7 +1,7 @@
 hansamp model agreement, one 0.3 mA pulse through the whole channel
 
-* The bench script sets the pulse start tpulse, the stop t_stop, the end t_end and each cell's read
-* slot rs0 to rs31 (a cell that is not read gets a slot after t_end).
+* The bench script sets the pulse start tpulse, the stop t_stop, the end t_end, trk's rest level
+* held_start and each cell's read slot rs0 to rs31 (a cell that is not read gets a slot after t_end).
 .param t_slot=125n
 .csparam t_end={t_end} t_stop={t_stop}
 
@@ -131,6 +131,42 @@ ctrig trig 0 5f
 .nodeset v(xch.xring.xm15.x)=0 v(xch.xring.xs15.x)=0
 .nodeset v(xch.xclk.xsn1.x)=0 v(xch.xclk.xsn2.x)=0 v(xch.xclk.xsn3.x)=0
 .nodeset v(xch.xclk.xsp1.x)=0 v(xch.xclk.xsp2.x)=0 v(xch.xclk.xsp3.x)=0 v(xch.xclk.xr1)=0 v(xch.xclk.xr2)=0
+
+* every held node at trk's rest level, as after earlier ring turns on the baseline
+* From the operating point the held nodes sit near 0.5 V, and at ss_cold a cell's first 1 ns of
+* tracking leaves about 8 mV of that start, which a running recorder never has.
+.ic v(xch.xa.x0_held)={held_start}
+.ic v(xch.xa.x1_held)={held_start}
+.ic v(xch.xa.x2_held)={held_start}
+.ic v(xch.xa.x3_held)={held_start}
+.ic v(xch.xa.x4_held)={held_start}
+.ic v(xch.xa.x5_held)={held_start}
+.ic v(xch.xa.x6_held)={held_start}
+.ic v(xch.xa.x7_held)={held_start}
+.ic v(xch.xa.x8_held)={held_start}
+.ic v(xch.xa.x9_held)={held_start}
+.ic v(xch.xa.x10_held)={held_start}
+.ic v(xch.xa.x11_held)={held_start}
+.ic v(xch.xa.x12_held)={held_start}
+.ic v(xch.xa.x13_held)={held_start}
+.ic v(xch.xa.x14_held)={held_start}
+.ic v(xch.xa.x15_held)={held_start}
+.ic v(xch.xa.x16_held)={held_start}
+.ic v(xch.xa.x17_held)={held_start}
+.ic v(xch.xa.x18_held)={held_start}
+.ic v(xch.xa.x19_held)={held_start}
+.ic v(xch.xa.x20_held)={held_start}
+.ic v(xch.xa.x21_held)={held_start}
+.ic v(xch.xa.x22_held)={held_start}
+.ic v(xch.xa.x23_held)={held_start}
+.ic v(xch.xa.x24_held)={held_start}
+.ic v(xch.xa.x25_held)={held_start}
+.ic v(xch.xa.x26_held)={held_start}
+.ic v(xch.xa.x27_held)={held_start}
+.ic v(xch.xa.x28_held)={held_start}
+.ic v(xch.xa.x29_held)={held_start}
+.ic v(xch.xa.x30_held)={held_start}
+.ic v(xch.xa.x31_held)={held_start}
 
 .control
 set wr_vecnames

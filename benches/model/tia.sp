@@ -41,7 +41,8 @@ set wr_vecnames
 set wr_singlescale
 save tia_out trk xa.x0_held trig vth
 
-* static transfer over the range and a little beyond, one operating point a current
+* static transfer over the range and a little beyond, one operating point a current, every
+* cell tracking
 * A dc sweep here took, at one or two points, the solution of the point four steps on.
 foreach i_now 0u 25u 50u 75u 100u 125u 150u 175u 200u 225u 250u 275u 300u 325u 350u 375u 400u
   alter isensor dc = $i_now
@@ -49,6 +50,12 @@ foreach i_now 0u 25u 50u 75u 100u 125u 150u 175u 200u 225u 250u 275u 300u 325u 3
   let tia_now = v(tia_out)
   let trk_now = v(trk)
   echo "dc_point $i_now $&tia_now $&trk_now"
+
+  * the cell's own pole at this level, from held against trk at 500 MHz
+  ac lin 1 500meg 500meg
+  let ratio = v(xa.x0_held) / v(trk)
+  let tau_now = -imag(ratio) / (real(ratio) * 2 * pi * 500meg)
+  echo "cell_pole $i_now $&tau_now"
 end
 
 * comparator threshold 30 mV above rest
