@@ -422,6 +422,30 @@ Controller
    The controller is placed and routed on its own through the kit's stock
    OpenROAD flow.
 
+Real-number model
+-----------------
+
+``model/hansamp_model.sv`` is a real-number SystemVerilog model of
+``hansamp_channel`` for system simulation in Icarus Verilog. You drive it
+with the same controller signals as the transistors (ck_p, ck_n, run,
+ring_reset, rsel) and a real sensor current and threshold, and it returns q,
+trig, tia_out and the line. It carries the TIA's transimpedance with its
+static nonlinearity, a low-frequency doublet, two complex poles and a third
+real pole, the follower's level shift, each cell's tracking pole (which
+grows with the trk level), kT/C from a seeded generator, droop, each cell's
+strobe skew, the hold instant, and the readout's gain and offset. Its ring
+and clock generator follow the netlists: the run synchronisers, one latch a
+phase edge, and hold in place of the next phase edge.
+
+The model reads its parameters from a file named by ``+model_params`` and
+its kT/C seed from ``+model_seed``. The model bench fits a parameter file
+at each corner from block simulations of the drawn array and the schematic
+blocks, and keeps it in its run folder as ``model.params``; ``make model``
+prints them for every corner. The record testbench
+``model/hansamp_model_tb.sv`` drives the model from a text stimulus and
+writes each sample, stop and read, and is a starting point for your own
+benches.
+
 Where the figures come from
 ---------------------------
 

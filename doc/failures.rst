@@ -294,6 +294,29 @@ Two-pole front end against a pulse
    1.4 GHz, fitted together with each point weighted by its own magnitude,
    and the peak error at tt is 0.53%.
 
+Switch pole and first turn at the slow corners
+   With the doublet in place the peak error read 0.53% at tt, 2.42% at
+   ss_cold and 1.89% at ss_hot (model bench, ``signoff sim``). At ss_cold
+   the transistors' held values lay 10 mV further below trk on the pulse's
+   edge than the model's, because the switch's time constant grows from 47
+   to 199 ps over the range there, and the model had one value, fitted at
+   mid-range. The held nodes also started from the operating point near
+   0.5 V, and a cell's first 1 ns of tracking at ss_cold kept about 8 mV of
+   that start. The model's switch pole now follows the trk level (its pole
+   at 17 levels, ln tau quadratic in trk), and the agreement run starts
+   every held node at trk's rest level, as after earlier ring turns. The
+   error then read 1.77% at ss_cold and 2.54% at ss_hot.
+
+Front end fitted at one level
+   At ss_hot the model's trk rose 2.9 mV above the transistors' at the peak
+   sample. Without the ring's cells connecting to trk the transistors' peak
+   was 0.3106 V and the model's 0.3128 V: the small-signal fit at 0.15 mA
+   overstates a pulse from 0 to 0.3 mA, whose poles move from 368 to
+   345 MHz and whose q falls from 0.85 to 0.80 across it. A fit of f0, q
+   and the third pole to a 0.3 mA step overshot the other way (2.9 mV low).
+   The front end is now one linear fit to the AC responses at 0.05, 0.175
+   and 0.3 mA together, which puts that peak within 0.2 mV.
+
 A DC sweep that skipped ahead
    The static fit of that first run left a 32 mV residual: one point of the
    DC sweep (0.09 mA) took the solution of 0.13 mA. Thirty cells of the

@@ -138,31 +138,37 @@ def front_end(frequency, zero, pole, f0, q, f3):
     return (1.0 + s / zero) / (1.0 + s / pole) * two_pole(frequency, f0, q) / (1.0 + s / f3)
 
 
-def fit_front_end(frequency, response):
-    """Doublet, two-pole and third-pole frequencies of the best match to a response, each point
-    weighted by its own magnitude so that the doublet's few percent count as much as the roll-off."""
-    normalised = response / response[0].real
+def fit_front_end(frequency, responses):
+    """Doublet, two-pole and third-pole frequencies of the one linear front end that best matches
+    responses taken at several levels, each point weighted by its own magnitude so that the
+    doublet's few percent count as much as the roll-off."""
     band = frequency <= 3e9
-    weight = np.maximum(np.abs(normalised[band]), 0.05)
+    normalised = [response / response[0].real for response in responses]
+    weights = [np.maximum(np.abs(each[band]), 0.05) for each in normalised]
 
     def residual(params):
-        error = (normalised[band] - params[0] * front_end(frequency[band], *params[1:])) / weight
-        return np.concatenate([error.real, error.imag])
+        errors = []
+        for gain, each, weight in zip(params[5:], normalised, weights):
+            error = (each[band] - gain * front_end(frequency[band], *params[:5])) / weight
+            errors += [error.real, error.imag]
+        return np.concatenate(errors)
 
-    f_3db = frequency[np.argmin(np.abs(np.abs(normalised) - 0.707))]
-    start = [1.0, 60e6, 55e6, f_3db, 0.8, 4 * f_3db]
-    result = optimize.least_squares(residual, start, bounds=([0.5, 1e6, 1e6, 1e7, 0.1, 1e8], [2.0, 1e10, 1e10, 1e11, 5.0, 1e11]),
-                                    x_scale=[1.0, 1e7, 1e7, 1e8, 1.0, 1e9])
+    f_3db = frequency[np.argmin(np.abs(np.abs(normalised[0]) - 0.707))]
+    start = [60e6, 55e6, f_3db, 0.8, 4 * f_3db] + [1.0] * len(responses)
+    low = [1e6, 1e6, 1e7, 0.1, 1e8] + [0.5] * len(responses)
+    high = [1e10, 1e10, 1e11, 5.0, 1e11] + [2.0] * len(responses)
+    result = optimize.least_squares(residual, start, bounds=(low, high),
+                                    x_scale=[1e7, 1e7, 1e8, 1.0, 1e9] + [1.0] * len(responses))
     if not result.success:
         raise BenchError("the front-end fit did not converge")
-    return result.x[1:]
+    return result.x[:5]
 
 
-def fit_dynamics(table):
-    frequency = table[table_keys(table)[0]]
-    trk = table["trk_re"] + 1j * table["trk_im"]
-    held = table["held_re"] + 1j * table["held_im"]
-    zero, pole, f0, q, f3 = fit_front_end(frequency, trk)
+def fit_dynamics(tables):
+    frequency = tables[0][table_keys(tables[0])[0]]
+    if any(len(table[table_keys(table)[0]]) != len(frequency) for table in tables):
+        raise BenchError("the AC runs of the front end have different frequencies")
+    zero, pole, f0, q, f3 = fit_front_end(frequency, [table["trk_re"] + 1j * table["trk_im"] for table in tables])
     return {"tia_f0_hz": f0, "tia_q": q, "tia_zero_hz": zero, "tia_pole_hz": pole, "tia_f3_hz": f3}
 
 
@@ -210,14 +216,15 @@ def fit_comparator(table, vdd):
     falls = crossings(t, trig, vdd / 2, False)
     slow_rise = rises[(rises > 10e-9) & (rises < 110e-9)]
     slow_fall = falls[(falls > 110e-9) & (falls < 210e-9)]
-    step_rise = rises[rises > 300e-9]
+    step_rise = rises[(rises > 300e-9) & (rises < 330e-9)]
     if len(slow_rise) != 1 or len(slow_fall) != 1 or len(step_rise) != 1:
         raise BenchError(f"the comparator switched {len(rises)} times up and {len(falls)} times down, "
                          "not once in each part of its stimulus")
     level_up = np.interp(slow_rise[0], t, tia)
     level_down = np.interp(slow_fall[0], t, tia)
     threshold = vth[-1]
-    crossing = crossings(t[t > 300e-9], tia[t > 300e-9] - threshold, 0.0, True)
+    window = (t > 300e-9) & (t < 330e-9)
+    crossing = crossings(t[window], tia[window] - threshold, 0.0, True)
     if len(crossing) == 0:
         raise BenchError("tia_out never crossed the threshold in the step")
     return {"trig_delay_s": step_rise[0] - crossing[0], "trig_hyst_v": level_up - level_down}
@@ -476,8 +483,9 @@ def main():
     static = read_dc_points(text)
     params.update(fit_static(static))
     params.update(fit_cell_pole(text, static))
-    params.update(fit_dynamics(read_table(folder / "tia_ac.txt")))
-    params.update(fit_comparator(read_table(folder / "tia_tran.txt"), vdd))
+    params.update(fit_dynamics([read_table(folder / f"tia_ac{index}.txt") for index in range(3)]))
+    transient = read_table(folder / "tia_tran.txt")
+    params.update(fit_comparator(transient, vdd))
     rest = params["tia_rest_v"]
 
     # held cells, read twice

@@ -54,10 +54,18 @@ def test_dc_points_parse_and_count():
 @pytest.mark.parametrize("known", [(64e6, 56e6, 420e6, 0.85, 1.4e9), (30e6, 40e6, 250e6, 0.55, 2.5e9)])
 def test_front_end_fit(known):
     frequency = np.logspace(6, 10, 161)
-    response = 740 * bench.front_end(frequency, *known)
-    fitted = bench.fit_front_end(frequency, response)
+    responses = [gain * bench.front_end(frequency, *known) for gain in (740, 790, 760)]
+    fitted = bench.fit_front_end(frequency, responses)
     print(f"front-end fit of {known}: {fitted}")
     assert fitted == pytest.approx(known, rel=1e-3)
+
+
+def test_front_end_fit_takes_the_middle_of_its_levels():
+    frequency = np.logspace(6, 10, 161)
+    responses = [bench.front_end(frequency, 64e6, 56e6, f0, 0.8, 1.4e9) for f0 in (380e6, 360e6, 340e6)]
+    fitted = bench.fit_front_end(frequency, responses)
+    print(f"front-end fit over three levels: f0 {fitted[2]:.4g}")
+    assert 350e6 < fitted[2] < 370e6
 
 
 def cell_pole_text(tau_of_level):

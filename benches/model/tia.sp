@@ -66,15 +66,26 @@ let vth_level = rest + 0.03
 alter vvth dc = $&vth_level
 print rest
 
-* small-signal transfer at mid-range, two cells tracking
+* small-signal transfer at the bottom, middle and top of the range, two cells tracking
 alter vqrest dc = 0
-alter isensor dc = 0.15m
+
+alter isensor dc = 50u
 ac dec 40 1meg 10g
 let trk_re = real(v(trk))
 let trk_im = imag(v(trk))
-let held_re = real(v(xa.x0_held))
-let held_im = imag(v(xa.x0_held))
-wrdata tia_ac.txt trk_re trk_im held_re held_im
+wrdata tia_ac0.txt trk_re trk_im
+
+alter isensor dc = 175u
+ac dec 40 1meg 10g
+let trk_re = real(v(trk))
+let trk_im = imag(v(trk))
+wrdata tia_ac1.txt trk_re trk_im
+
+alter isensor dc = 300u
+ac dec 40 1meg 10g
+let trk_re = real(v(trk))
+let trk_im = imag(v(trk))
+wrdata tia_ac2.txt trk_re trk_im
 
 * comparator transient
 alter isensor dc = 0
