@@ -38,22 +38,7 @@ module hansamp_ctrl_tb;
     logic [4:0]  stop_pos, read_index;
     real         out, tia_out;
 
-    hansamp_ctrl ctrl (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .arm         (arm),
-        .delay_steps (delay_steps),
-        .trig        (trig),
-        .q           (q),
-        .rclk        (rclk),
-        .run         (run),
-        .ring_reset  (ring_reset),
-        .rsel        (rsel),
-        .stop_pos    (stop_pos),
-        .read_index  (read_index),
-        .valid       (valid),
-        .busy        (busy)
-    );
+    hansamp_ctrl ctrl (.*);
 
     hansamp_model channel (
         .i_sensor   (i_sensor),

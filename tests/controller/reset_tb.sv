@@ -21,22 +21,7 @@ module reset_tb;
     int selections = 0;
     bit released = 1'b0;
 
-    hansamp_ctrl ctrl (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .arm         (arm),
-        .delay_steps (delay_steps),
-        .trig        (trig),
-        .q           (q),
-        .rclk        (rclk),
-        .run         (run),
-        .ring_reset  (ring_reset),
-        .rsel        (rsel),
-        .stop_pos    (stop_pos),
-        .read_index  (read_index),
-        .valid       (valid),
-        .busy        (busy)
-    );
+    hansamp_ctrl ctrl (.*);
 
     // run the clocks
     always #2 clk = ~clk;
