@@ -13,9 +13,11 @@ rckp ckp_src ck_p 100
 rckn ckn_src ck_n 100
 
 * controller outputs through kit buffers
-* Run falls 150 ps after a ck_p rising edge at 18.5 ns, so hold replaces a phase 2 edge, and 150 ps
-* after a ck_n rising edge at 23 ns, so hold replaces a phase 1 edge. Sampling resumes between.
-vrun run_src 0 pwl(0 0 1n 0 1.1n {vdd} 18.6n {vdd} 18.7n 0 20.6n 0 20.7n {vdd} 23.1n {vdd} 23.2n 0)
+* Run falls 150 ps after a ck_n rising edge at 19 ns, so hold replaces a phase 1 edge with one running
+* edge between it and the window at every corner, and 150 ps after a ck_p rising edge at 21.5 ns, so
+* hold replaces a phase 2 edge. Between the stops run is low for one clock period, which both
+* synchronisers catch, and then high for 2.5 ns as before.
+vrun run_src 0 pwl(0 0 1n 0 1.1n {vdd} 19.1n {vdd} 19.2n 0 20.1n 0 20.2n {vdd} 22.6n {vdd} 22.7n 0)
 vrst rst_src 0 pwl(0 {vdd} 0.8n {vdd} 0.9n 0)
 xbrun run run_src vdd 0 sg13g2_buf_1
 xbrst ring_reset rst_src vdd 0 sg13g2_buf_1
@@ -62,18 +64,22 @@ xa trk hold_b out ib_read vdd 0
 save v(vdd) v(hold_b)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
 + v(xa.x0.track) v(xa.x1.track) v(xa.x2.track) v(xa.x3.track) v(xa.x4.track) v(xa.x5.track) v(xa.x6.track) v(xa.x7.track) v(xa.x8.track) v(xa.x9.track) v(xa.x10.track) v(xa.x11.track) v(xa.x12.track) v(xa.x13.track) v(xa.x14.track) v(xa.x15.track) v(xa.x16.track) v(xa.x17.track) v(xa.x18.track) v(xa.x19.track) v(xa.x20.track) v(xa.x21.track) v(xa.x22.track) v(xa.x23.track) v(xa.x24.track) v(xa.x25.track) v(xa.x26.track) v(xa.x27.track) v(xa.x28.track) v(xa.x29.track) v(xa.x30.track) v(xa.x31.track)
-tran 50p 26n
+* end 0.3 ns after the second strobe check at ss_cold
+tran 50p 25.2n
 
 let half = v(vdd)[0] / 2
 let grid = 500p
 let ok = 1
 
-* take one running instant of every cell, one ring turn from 3.3 ns
+* take one running instant of every cell, one ring turn from 4.3 ns
+* The ring's first edges after it starts lie up to 50 ps off the grid under mismatch. The window
+* leaves them out, as a record does, because the controller keeps its trigger cleared for five
+* clocks after arming.
 let tw = vector(32)
 let i = 0
 foreach node xa.x0.track xa.x1.track xa.x2.track xa.x3.track xa.x4.track xa.x5.track xa.x6.track xa.x7.track xa.x8.track xa.x9.track xa.x10.track xa.x11.track xa.x12.track xa.x13.track xa.x14.track xa.x15.track xa.x16.track xa.x17.track xa.x18.track xa.x19.track xa.x20.track xa.x21.track xa.x22.track xa.x23.track xa.x24.track xa.x25.track xa.x26.track xa.x27.track xa.x28.track xa.x29.track xa.x30.track xa.x31.track
   let tk = 0
-  meas tran tk when v($node)=half fall=1 from=3.3n
+  meas tran tk when v($node)=half fall=1 from=4.3n
   if tk eq 0
     let ok = 0
   end
@@ -89,17 +95,20 @@ let grid_run_ps = sqrt(mean((r - mean(r)) ^ 2)) / 1p
 * find both stops
 let thold1 = 0
 let thold2 = 0
-meas tran thold1 when v(hold_b)=half fall=1 from=3.3n
-meas tran thold2 when v(hold_b)=half fall=2 from=3.3n
+meas tran thold1 when v(hold_b)=half fall=1 from=4.3n
+meas tran thold2 when v(hold_b)=half fall=2 from=4.3n
 if thold1 eq 0
   let ok = 0
 end
 if thold2 eq 0
   let ok = 0
 end
+* check that every running instant came before the first stop
+if vecmax(tw) ge thold1
+  let ok = 0
+end
 let tcheck1 = thold1 + 400p
 let tcheck2 = thold2 + 400p
-
 
 * take every cell's last turn-off up to each hold, which for the older cell is the hold-timed one
 let th1 = vector(32)
@@ -109,10 +118,10 @@ let to2 = thold2 + 300p
 let i = 0
 foreach node xa.x0.track xa.x1.track xa.x2.track xa.x3.track xa.x4.track xa.x5.track xa.x6.track xa.x7.track xa.x8.track xa.x9.track xa.x10.track xa.x11.track xa.x12.track xa.x13.track xa.x14.track xa.x15.track xa.x16.track xa.x17.track xa.x18.track xa.x19.track xa.x20.track xa.x21.track xa.x22.track xa.x23.track xa.x24.track xa.x25.track xa.x26.track xa.x27.track xa.x28.track xa.x29.track xa.x30.track xa.x31.track
   let tk = 0
-  meas tran tk when v($node)=half fall=last from=3.3n to=to1
+  meas tran tk when v($node)=half fall=last from=4.3n to=to1
   let th1[i] = tk
   let tk = 0
-  meas tran tk when v($node)=half fall=last from=3.3n to=to2
+  meas tran tk when v($node)=half fall=last from=4.3n to=to2
   let th2[i] = tk
   let i = i + 1
 end

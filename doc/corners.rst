@@ -230,9 +230,11 @@ read 3.35 mV and 2.95 mV. A third pass on commit f090cf3 repeated the
 figures of ff_low_hot, ff_high_cold, ss_high_hot and sf_low_cold exactly;
 the rest of it was not finished.
 
-The grid column is one run without mismatch. At ss_high_hot it reads
-7.04 ps, against about 1 ps at the other crossings. The strobes bench's
-running window starts at 3.3 ns, which at the faster crossings takes cell
-1's instant from the ring's first turn after reset, as at tt in CI (see
-doc/failures.rst), so this figure overstates the running ring. In that run cell 1 alone
-lies 38.4 ps off the grid.
+The grid column is one run without mismatch, made with the strobes bench's
+earlier running window from 3.3 ns. At ss_high_hot it reads 7.04 ps, against
+about 1 ps at the other crossings. That window took cell 1's instant from
+the ring's first turn after reset at the faster crossings, as at tt in CI
+(see the design failure "Ring start inside the running window"), so this
+figure overstates the running ring. In that run cell 1 alone lies 38.4 ps
+off the grid. The window now starts at 4.3 ns; the crossings have not been
+run again with it.

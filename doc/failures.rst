@@ -256,13 +256,67 @@ Two layout builds side by side
 Ring start inside the running window
    In CI the worst of 20 samples at tt read 9.10 ps, against 6.2 ps at the
    slow corners. In samples 3 and 7 one cell alone, cell 1, lay 38 and 48 ps
-   off the grid. The strobes bench takes each cell's first turn-off after
-   3.3 ns, and at tt the ring starts near 2.9 ns, so cell 1's instant is the
-   second edge after the start, before the ring has settled. A record never
-   holds such an edge, because the controller keeps its trigger cleared for
-   five 250 MHz clocks after arming. Starting the running window at 4.3 ns,
-   one edge of margin before the first stop at every corner, is the fix; it
-   is not yet made or run.
+   off the grid. The strobes bench took each cell's first turn-off after
+   3.3 ns, and at tt the ring starts near 2.9 ns, so cell 1's instant was the
+   ring's first turn-off after the start, before the ring had settled. Even
+   without mismatch it came 27 ps early, which alone made the 4.8 ps of the
+   nominal run. A record never holds such an edge, because the controller
+   keeps its trigger cleared for five 250 MHz clocks after arming.
+
+   The running window now starts at 4.3 ns. At every corner it takes the
+   turn-offs of the clock edges from 4 ns to 19.5 ns (the first one lands at
+   4.33 ns at ff_hot and at 4.69 ns at ss_cold). The first stop moved 0.5 ns
+   later and replaces a phase 1 edge, so one running edge lies between the
+   window and the stop, and the second stop replaces a phase 2 edge. Run is
+   now low for one clock period between the stops instead of two, and the
+   ring runs 2.5 ns before the second stop, as before. The bench ends at
+   25.2 ns instead of 26 ns, 0.28 ns after the second strobe check at
+   ss_cold, and it also fails if a running instant comes after the first
+   stop.
+
+   .. list-table:: Grid figure, worst of the three grids (ps rms)
+      :header-rows: 1
+
+      * - Run
+        - 3.3 ns window
+        - 4.3 ns window
+      * - tt, no mismatch
+        - 4.86
+        - 0.34
+      * - tt, sample 3
+        - 7.32
+        - 2.78
+      * - tt, sample 7
+        - 9.10
+        - 2.67
+      * - tt, worst of samples 1 to 8
+        - 9.10 (sample 7)
+        - 3.83 (sample 5)
+      * - ss_cold, no mismatch
+        - 1.27
+        - 1.26
+      * - ss_hot, no mismatch
+        - 1.30
+        - 1.21
+      * - ff_hot, no mismatch
+        - 0.65
+        - 0.73
+
+   The figures come from ``signoff sim signoff/hansamp.toml strobes`` with
+   ``--corner tt --samples 0``, ``--corner tt --samples 8 -j 2`` and
+   ``--corner ss_cold,ff_hot,ss_hot --samples 0``, on the extracted array,
+   each with the deck before and after the change. Samples 9 to 20 and the
+   other corners under mismatch have not been run with the new window.
+
+   At tt the run takes 2,201 timepoints instead of 2,270 (3% fewer), and at
+   ss_cold 1,785 instead of 1,840, counted by ngspice's rusage on the decks
+   that signoff wrote. A run with both stops moved a whole
+   nanosecond later, ending at 27 ns, took 2,357 at tt. The tran settings
+   give no further saving. Once the clocks start, the truncation error keeps
+   the step below 34 ps, under the 50 ps maximum, so a 100 ps output step
+   (which also raises the maximum step to 100 ps) took 2,275 timepoints and
+   moved the figures by 0.005 ps. The bench saves only the vectors that its
+   measures read.
 
 Crossed corners
 ---------------
