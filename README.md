@@ -26,14 +26,17 @@ strobes), carried to 1.2 V sg13_lv devices. The channel runs from 1.08 to
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`) on clean clones of
-commits fd9d5a0 and 7f51281 with an empty HOME, on 2026-12-20; the two runs
-gave the same figures. The array is the extracted
-layout in every row (`signoff/hansamp.toml` gives it its layout key), and
-every other block is its schematic, so each figure is from the schematic
-blocks with the extracted array, except the array's own droop row, which is
-the extracted array alone. Where a row has temperatures or mismatch samples,
-the worst is given.
+The figures below come from `.ci/run` (`make test`) on a clean clone of
+commit c655a4e with an empty HOME, on 2026-12-20. Both configurations ended
+in SIGNOFF PASS, with all four planted faults caught. The array is the
+extracted layout in every row (`signoff/hansamp.toml` gives it its layout
+key), and every other block is its schematic, so each transistor figure is
+from the schematic blocks with the extracted array, except the array's own
+droop row, which is the extracted array alone. The model rows come from the
+real-number model, fitted at each corner from block runs, and the logic rows
+from Icarus and the OpenROAD flow. Where a row has temperatures or mismatch
+samples, the worst is given. `doc/datasheet.rst` has the same table with
+margins, made by `make datasheet` from that run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -42,22 +45,26 @@ the worst is given.
 | noise per sample at 70 C, .noise plus kT/C (mV) | at most 0.6 | 0.303 | 0.282 | 0.282 | 0.335 |
 | droop over a 4.125 us readout and 4.2 us idle (mV) | at most 5 | | | | 3.07 |
 | droop, the extracted array alone (mV) | at most 5 | | | | 3.05 |
-| sampling instants against a 500 ps grid, worst of 20 mismatch samples (ps rms) | at most 10 | 9.10 | 6.22 | 6.16 | 3.00 |
+| sampling instants against a 500 ps grid, worst of 20 mismatch samples (ps rms) | at most 10 | 4.05 | 6.19 | 6.07 | 2.97 |
 | trigger delay at 10 mV overdrive (ns) | at most 1.2 | 0.732 | 0.807 | 0.894 | 0.698 |
 | supply power while sampling (mW) | at most 12 | 6.50 | | | |
 | record error, whole channel (mV) | at most 4 at tt, 8 elsewhere | 0.619 | 0.609 | 0.499 | 0.541 |
 | TIA phase margin, worst of 0 and 70 C (degrees) | at least 60 | 65.8 | 67.0 | 67.0 | 64.6 |
+| recorded peak of a 0.3 mA pulse, model against transistors (%) | at most 2 | 0.53 | 0.89 | 1.79 | 1.01 |
+| controller bench failures, unknown outputs after reset | 0 | 0, 0 | | | |
+| controller routing violations, worst setup and hold slack (ns) | 0, at least 0 | 0, 0.483, 0.110 | | | |
+| model SNDR, 50 MHz tone (dB, stretch) | at least 42 | 47.4 | 41.5 | 42.2 | 42.2 |
+| pedestal spread, worst of 20 mismatch samples (mV, stretch) | at most 4 | 1.90 | | | |
 | held value after 1 us against 100 us of idle (mV) | at most 1 | 0.0004 | 0.0001 | 0.0007 | 0.0044 |
 | line against its idle level one read-clock period after deselection (mV) | at most 1 | 0.0003 | 0.0001 | 0.0007 | 0.0028 |
-| pedestal spread, worst of 20 mismatch samples (mV, stretch) | at most 4 | 1.90 | | | |
 
 The array's configuration passed DRC (kit deck, 0 errors), LVS (match) and
-its droop row. The held-value and line rows are the project's own, from the array_idle
-bench. The sampling-instant figure at tt comes from one cell:
-in two samples the bench's running window catches the ring's first turn
-after reset for cell 1, 38 and 48 ps off the grid (see `doc/failures.rst`).
-The model's agreement and SNDR and the controller's bench, reset test and
-flow have no bench yet and stand in `signoff/pending`.
+its droop row. The held-value and line rows are the project's own, from the
+array_idle bench. The stretch row sndr is missed at ss_cold by 0.5 dB. There
+the switch's time constant grows from 47 to 199 ps over the range, and with
+the model's switch pole following the trk level, as the transistors' does,
+the ss_cold figure fell from 50.0 to 41.5 dB (model bench runs before and
+after that change).
 
 ![one record at tt](doc/record_typical.png)
 
@@ -65,24 +72,26 @@ The plot shows one 0.3 mA pulse at tt (`make typical`, an earlier run on the
 schematic array): the array input trk and the 31 read-out samples, each
 referred to its capacitor through the fitted offset and gain.
 
-CI ran in 61 minutes on 8 cores (7f51281; 62 minutes for fd9d5a0, while two
-other simulations shared the machine). The array's configuration ended in
-SIGNOFF PASS, with both planted faults caught. The wall time of one ngspice run, on one thread with every core
-busy, was:
+CI ran in 68 minutes on 8 cores, against an aim of 30 minutes. The wall time
+of one run, on one thread with every core busy, was:
 
-| Bench | Runs | Run time |
-|---|---|---|
-| strobes | 80 (20 samples at 4 corners) | 120 to 223 s |
-| pedestals | 20 | 293 to 388 s |
-| channel | 4 | 11 to 16 min |
-| power | 1 | 9.5 min |
-| trigger | 4 | 229 to 463 s |
-| linearity | 4 | 212 to 370 s |
-| array_idle | 4 | 273 to 297 s |
-| droop | 1 | 107 s |
-| loop | 8 | 5 to 129 s |
-| track_ac, noise | 4 each | 4 to 30 s |
-| array configuration | DRC, LVS, extraction, droop | 15 s, 5 s, 4 s, 101 s |
+| Bench | Runs | Run time | CPU minutes |
+|---|---|---|---|
+| strobes | 80 (20 samples at 4 corners) | 103 to 163 s | 168 |
+| pedestals | 20 | 270 to 321 s | 102 |
+| channel | 4 | 632 to 865 s | 50 |
+| model | 4 | 494 to 645 s | 39 |
+| array_idle | 4 | 259 to 278 s | 18 |
+| trigger | 4 | 201 to 392 s | 17 |
+| linearity | 4 | 177 to 307 s | 16 |
+| power | 1 | 495 s | 8 |
+| flow | 1 | 342 s (two threads) | 6 |
+| loop | 8 | 5 to 122 s | 5 |
+| droop | 1 | 112 s | 2 |
+| track_ac, noise | 4 each | 2 to 30 s | 2 |
+| controller | 1 | 17 s | 0.3 |
+| planted faults, channel configuration | model bench at 4 corners, controller bench | 516 s in all | |
+| array configuration | DRC, LVS, extraction, droop, two faults | 14 s, 5 s, 5 s, 93 s, 110 s | |
 
 ## Getting started
 
@@ -178,7 +187,7 @@ signoff sim signoff/hansamp.toml track_ac --corner ss_hot
 | linearity | inl | eight DC currents, each held by one cell and read on the line 110 ns after selection |
 | noise | noise | .noise of the front end at the capacitor, plus kT/C, plus the readout at the line; also checks that an rppd makes 4kTR |
 | droop | droop | a sample held at each end of the range while trk sits at the other, the worse of 4.2 us idle and a 4.125 us readout of the other 31 cells, which hold the other end |
-| strobes | sample_timing | the 32 switch turn-off instants of a running ring, and the 31 of records stopped on ph1 and on ph2, against a 500 ps grid |
+| strobes | sample_timing | the 32 switch turn-off instants of a running ring from 4.3 ns, after its first turn-off, and the 31 of records stopped on ph1 and on ph2, against a 500 ps grid |
 | trigger | trigger_delay | steps through the TIA's output, thresholds 20 and 150 mV above rest |
 | power | power | supply and bias current while sampling, over two ring turns |
 | channel | function_typ, function | one 0.3 mA pulse sampled, stopped by the controller, read out at 8 MHz |
@@ -187,6 +196,9 @@ signoff sim signoff/hansamp.toml track_ac --corner ss_hot
 | clkring | none | hold against a running clock, stop and reset of the ring |
 | array_idle | idle_shift, line_recovery (own rows) | one held value read after 1 us and 100 us of idle, and the line's return to its idle level |
 | pedestals | pedestal_spread (stretch) | a constant 0.175 mA sampled by the running ring, stopped, and all cells read at 8 MHz; rms of the 31 record cells about their mean |
+| model (command) | model_agreement, sndr (stretch) | fits the model from block runs, compares its recorded peak of a 0.3 mA pulse with a short transistor run, and runs a 50 MHz tone over 40 records in the model |
+| controller (command) | logic_bench, logic_reset | the controller's self-checking bench around the model, and its reset test, in Icarus |
+| flow (command) | logic_routing, logic_setup, logic_hold | the controller through the stock OpenROAD flow, timed at the slow and fast corners with a 5% derate |
 
 The channel bench runs the controller in ngspice's d_cosim with Icarus
 Verilog, behind bridges with 100 ps edges and kit standard-cell buffers. Its
