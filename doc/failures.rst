@@ -386,3 +386,15 @@ Tone records cut short
    tone's points ended 1 ns after run fell, and hold comes about 1.8 ns
    after it, so that cell sampled a held current. The tone now runs 5 ns past
    the stop, and SNDR at tt reads 48.4 dB.
+
+Tone records read in the wrong order
+   The tone run read every record's cells in the order of their index, so
+   each sample drooped for a time that had nothing to do with its place in
+   the record, and its stops, 0.7 ns apart modulo a ring turn, left cells
+   1, 4 and 31 never a stop cell. The records are now read oldest first, as
+   the controller reads them (a first pass finds each stop cell), and each
+   stops one phase edge later than the one before, which takes all 32
+   cells as stop cell. With the fitted parameters of the last model runs,
+   SNDR moved from 47.4 to 46.9 dB at tt and from 41.5 to 41.2 dB at
+   ss_cold (the model alone, outside signoff).
+

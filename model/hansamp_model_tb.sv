@@ -45,14 +45,6 @@ module hansamp_model_tb;
             #(time_s * NS_PER_S - $realtime);
     endtask
 
-    // drop a trailing comment
-    function automatic string strip_comment(string line);
-        for (int i = 0; i < line.len(); i++)
-            if (line[i] == "#")
-                return line.substr(0, i - 1);
-        return line;
-    endfunction
-
     // parse one stimulus line
     task automatic parse_line(string path, int line_number, string line);
         string keyword, signal, extra;
@@ -117,7 +109,7 @@ module hansamp_model_tb;
         line_number = 0;
         while ($fgets(line, fd) > 0) begin
             line_number++;
-            parse_line(path, line_number, strip_comment(line));
+            parse_line(path, line_number, dut.strip_comment(line));
         end
         $fclose(fd);
         if (!has_clock || !has_vth || !has_end || pwl_points == 0)

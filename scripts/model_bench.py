@@ -532,9 +532,13 @@ def main():
     frozen = sum(int(transistor[f"v(q{cell})"][-1] > vdd / 2) << cell for cell in range(CELLS))
     if stop_cell(frozen) != newer:
         raise BenchError(f"the transistors stopped at cell {stop_cell(frozen)}, the model at cell {newer}")
+    if t[-1] < end - 1e-9:
+        raise BenchError(f"the transistor run ended at {t[-1] * 1e9:.1f} ns, before its last read")
     transistor_reads = [(read_start + (slot + 1) * SLOT - 5e-9, cell,
                          float(np.interp(read_start + (slot + 1) * SLOT - 5e-9, t, transistor["v(out)"])))
                         for slot, cell in enumerate(reads)]
+    if [cell for _, cell, _ in model["read"]] != reads:
+        raise BenchError(f"the model read cells {[cell for _, cell, _ in model['read']]}, not {reads}")
     peak_model = recorded_peak(model["read"], baseline, around)
     peak_transistor = recorded_peak(transistor_reads, baseline, around)
     for (_, cell, value), (_, _, reference) in zip(model["read"], transistor_reads):
@@ -552,17 +556,19 @@ TONE_HZ = 50e6
 TONE_RECORDS = 40
 
 
-def sndr_run(binary, folder, params_path, vth, seed):
-    """Records of a 0.025 to 0.325 mA sine at 50 MHz, each stopped 16.7 ns later in the ring turn."""
+def tone_stimulus(vth, read_orders):
+    """Records of a 0.025 to 0.325 mA sine at 50 MHz, each stopped 0.5 ns later than the one
+    before and read in the given order of cells, then returned to reset."""
     stimulus = [f"clock {CLOCK_FIRST_RISE:.6e} 1e-9 1", f"vth {vth + 1.0:.6f}",
                 "set 0 ring_reset 1", "set 0 run 0", "set 0 rsel -1"]
     period = 4.5e-6
     step = 0.5e-9 / 4
-    stops = []
     last_current = None
-    for index in range(TONE_RECORDS):
+    for index, order in enumerate(read_orders):
         begin = index * period
-        stop = begin + 20.15e-9 + (index * 0.7e-9) % 16e-9 + (index % 2) * 0.5e-9
+        # Each record stops one phase edge later, 150 ps after it, so that 40 records take every
+        # cell as stop cell and spread the stop over a whole period of the tone.
+        stop = begin + 20.15e-9 + index * 0.5e-9
 
         # Give the tone in full only from 40 ns before run rises to 5 ns past the stop, beyond hold.
         # Between records the current holds, then steps in 1 ns, so the model's input needs no
@@ -573,26 +579,48 @@ def sndr_run(binary, folder, params_path, vth, seed):
         for time_ in np.arange(first, stop + 5e-9, step):
             last_current = 0.175e-3 + 0.15e-3 * math.sin(2 * math.pi * TONE_HZ * time_)
             stimulus.append(f"pwl {time_:.6e} {last_current:.6e}")
-        stops.append(stop)
         stimulus += [f"set {begin + RESET_FALL:.6e} ring_reset 0", f"set {begin + RUN_RISE:.6e} run 1",
                      f"set {stop:.6e} run 0"]
         read_start = stop + 40e-9
-        for slot in range(CELLS):
-            stimulus.append(f"set {read_start + slot * SLOT:.6e} rsel {slot}")
-        stimulus += [f"set {read_start + CELLS * SLOT:.6e} rsel -1",
+        for slot, cell in enumerate(order):
+            stimulus.append(f"set {read_start + slot * SLOT:.6e} rsel {cell}")
+        stimulus += [f"set {read_start + len(order) * SLOT:.6e} rsel -1",
                      f"set {read_start + CELLS * SLOT + 100e-9:.6e} ring_reset 1"]
-    stimulus.append(f"end {TONE_RECORDS * period:.6e}")
-    record = run_model(binary, folder, params_path, stimulus, "model_tone", seed)
-    if len(record["stop"]) != TONE_RECORDS:
-        raise BenchError(f"the tone run stopped {len(record['stop'])} times, not {TONE_RECORDS}")
+    stimulus.append(f"end {len(read_orders) * period:.6e}")
+    return stimulus
+
+
+def record_order(newer):
+    """The controller's read order: oldest record cell first, then the newer stop cell."""
+    return [(newer + 1 + slot) % CELLS for slot in range(CELLS)]
+
+
+def sndr_run(binary, folder, params_path, vth, seed):
+    """SNDR of the tone's records, read out oldest first as the controller reads them, so that
+    each sample droops for as long as in use."""
+
+    # find each record's stop cell, then read every record in the controller's order
+    first = run_model(binary, folder, params_path, tone_stimulus(vth, [[]] * TONE_RECORDS),
+                      "model_tone_stops", seed)
+    if len(first["stop"]) != TONE_RECORDS:
+        raise BenchError(f"the tone run stopped {len(first['stop'])} times, not {TONE_RECORDS}")
+    newer = [stop_cell(frozen) for _, frozen in first["stop"]]
+    record = run_model(binary, folder, params_path, tone_stimulus(vth, [record_order(cell) for cell in newer]),
+                       "model_tone", seed)
+    if [stop_cell(frozen) for _, frozen in record["stop"]] != newer:
+        raise BenchError("the tone run's stop cells changed with the read order")
+
     records = []
-    for (hold_time, frozen), stop in zip(record["stop"], stops):
-        newer = stop_cell(frozen)
-        order = [(newer + 1 + slot) % CELLS for slot in range(CELLS - 1)]
-        values = {cell: value for t, cell, value in record["read"] if hold_time < t < hold_time + 4.3e-6}
+    for (hold_time, _), cell in zip(record["stop"], newer):
+        order = record_order(cell)[:CELLS - 1]
+        values = {read_cell: value for read_time, read_cell, value in record["read"]
+                  if hold_time < read_time < hold_time + 4.3e-6}
+        missing = [each for each in order if each not in values]
+        if missing:
+            raise BenchError(f"cells {missing} of the record stopped at {hold_time * 1e9:.1f} ns were not read")
         # nominal instants: the older stop cell at hold, each earlier cell 500 ps before
         instants = [hold_time - (CELLS - 2 - slot) * 0.5e-9 for slot in range(CELLS - 1)]
-        records.append((instants, [values[cell] for cell in order]))
+        records.append((instants, [values[each] for each in order]))
     return tone_sndr(records, TONE_HZ)
 
 

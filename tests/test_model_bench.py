@@ -182,6 +182,13 @@ def test_stop_cell():
         bench.stop_cell(0x00050000)
 
 
+def test_record_order_starts_after_the_newer_stop_cell():
+    print("read order of a record stopped at cell 17 and at cell 31")
+    assert bench.record_order(17)[:3] == [18, 19, 20]
+    assert bench.record_order(17)[-2:] == [16, 17]
+    assert bench.record_order(31)[0] == 0
+
+
 @pytest.mark.parametrize("values", [[0.6, 0.7, 0.9, 0.8], [0.6, 0.9, 0.7, 0.8]])
 def test_recorded_peak_takes_the_largest_in_either_order(values):
     reads = [(0, cell, value) for cell, value in enumerate(values)]

@@ -274,8 +274,11 @@ and read selects), reads the oldest record cell and the three cells around
 the peak in both at 8 MHz, and prints the recorded peak of each over that
 baseline and their difference, `peak_error_pct` (row model_agreement). It
 also prints `sndr_db` (stretch row sndr): 40 records of a 50 MHz tone from
-0.025 to 0.325 mA, stopped at every cell and phase, read out at 8 MHz, each
-sample placed at its nominal instant, and one sine fitted to all. The fitted
+0.025 to 0.325 mA, each stopped one phase edge later than the one before, so
+that every cell is a stop cell and the stops cover a whole period of the
+tone. Each record is read out at 8 MHz oldest first, as the controller reads
+it, each sample is placed at its nominal instant, and one sine is fitted to
+all. The fitted
 parameters are kept in the run folder (model.params) and printed. `make
 model` runs the bench at every corner and prints the table of parameters
 and figures (`scripts/model_table.py`).
