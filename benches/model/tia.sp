@@ -10,7 +10,8 @@ iread vdd ib_read 20u
 * sensor, 2 pF with the current leaving in
 csensor in 0 2p
 isensor in 0 dc 0 ac 1
-* comparator stimulus: a slow triangle for both switching levels, then a step for the delay
+* comparator stimulus: a slow triangle for both switching levels, then a 40 uA step for the
+* delay, which ends about 5 mV past the threshold at tt and more at the slow corners
 istep in 0 pwl(0 0 10n 0 110n 60u 210n 0 300n 0 300.1n 40u)
 
 * front end and comparator, with the wire estimates of the channel
