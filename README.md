@@ -27,7 +27,7 @@ strobes), carried to 1.2 V sg13_lv devices. The channel runs from 1.08 to
 ## Results
 
 The figures below come from `.ci/run` (`make test`) on a clean clone of
-commit c655a4e with an empty HOME, on 2026-12-20. Both configurations ended
+commit 9278eb2 with an empty HOME, on 2026-12-20. Both configurations ended
 in SIGNOFF PASS, with all four planted faults caught. The array is the
 extracted layout in every row (`signoff/hansamp.toml` gives it its layout
 key), and every other block is its schematic, so each transistor figure is
@@ -53,18 +53,19 @@ margins, made by `make datasheet` from that run.
 | recorded peak of a 0.3 mA pulse, model against transistors (%) | at most 2 | 0.53 | 0.89 | 1.79 | 1.01 |
 | controller bench failures, unknown outputs after reset | 0 | 0, 0 | | | |
 | controller routing violations, worst setup and hold slack (ns) | 0, at least 0 | 0, 0.483, 0.110 | | | |
-| model SNDR, 50 MHz tone (dB, stretch) | at least 42 | 47.4 | 41.5 | 42.2 | 42.2 |
+| model SNDR, 50 MHz tone (dB, stretch) | at least 42 | 46.9 | 41.2 | 41.8 | 42.7 |
 | pedestal spread, worst of 20 mismatch samples (mV, stretch) | at most 4 | 1.90 | | | |
 | held value after 1 us against 100 us of idle (mV) | at most 1 | 0.0004 | 0.0001 | 0.0007 | 0.0044 |
 | line against its idle level one read-clock period after deselection (mV) | at most 1 | 0.0003 | 0.0001 | 0.0007 | 0.0028 |
 
 The array's configuration passed DRC (kit deck, 0 errors), LVS (match) and
 its droop row. The held-value and line rows are the project's own, from the
-array_idle bench. The stretch row sndr is missed at ss_cold by 0.5 dB. There
-the switch's time constant grows from 47 to 199 ps over the range, and with
-the model's switch pole following the trk level, as the transistors' does,
-the ss_cold figure fell from 50.0 to 41.5 dB (model bench runs before and
-after that change).
+array_idle bench. The stretch row sndr is missed at ss_cold (by 0.8 dB) and
+at ss_hot (by 0.2 dB). At ss_cold the switch's time constant grows from 47
+to 199 ps over the range, and with the model's switch pole following the
+trk level, as the transistors' does, the ss_cold figure fell from 50.0 to
+41.5 dB (model bench runs before and after that change). Reading each
+record oldest first, as the controller does, moved it to 41.2 dB.
 
 ![one record at tt](doc/record_typical.png)
 
@@ -72,26 +73,26 @@ The plot shows one 0.3 mA pulse at tt (`make typical`, an earlier run on the
 schematic array): the array input trk and the 31 read-out samples, each
 referred to its capacitor through the fitted offset and gain.
 
-CI ran in 68 minutes on 8 cores, against an aim of 30 minutes. The wall time
-of one run, on one thread with every core busy, was:
+CI ran in 69 minutes on 8 cores, against an aim of 30 minutes and a cap of
+45. The wall time of one run, on one thread with every core busy, was:
 
 | Bench | Runs | Run time | CPU minutes |
 |---|---|---|---|
-| strobes | 80 (20 samples at 4 corners) | 103 to 163 s | 168 |
-| pedestals | 20 | 270 to 321 s | 102 |
-| channel | 4 | 632 to 865 s | 50 |
-| model | 4 | 494 to 645 s | 39 |
-| array_idle | 4 | 259 to 278 s | 18 |
-| trigger | 4 | 201 to 392 s | 17 |
-| linearity | 4 | 177 to 307 s | 16 |
-| power | 1 | 495 s | 8 |
-| flow | 1 | 342 s (two threads) | 6 |
-| loop | 8 | 5 to 122 s | 5 |
-| droop | 1 | 112 s | 2 |
-| track_ac, noise | 4 each | 2 to 30 s | 2 |
-| controller | 1 | 17 s | 0.3 |
-| planted faults, channel configuration | model bench at 4 corners, controller bench | 516 s in all | |
-| array configuration | DRC, LVS, extraction, droop, two faults | 14 s, 5 s, 5 s, 93 s, 110 s | |
+| strobes | 80 (20 samples at 4 corners) | 98 to 163 s | 171 |
+| pedestals | 20 | 282 to 332 s | 103 |
+| channel | 4 | 620 to 827 s | 48 |
+| model | 4 | 511 to 636 s | 39 |
+| array_idle | 4 | 321 to 345 s | 22 |
+| linearity | 4 | 201 to 338 s | 17 |
+| trigger | 4 | 189 to 382 s | 16 |
+| power | 1 | 501 s | 8 |
+| flow | 1 | 299 s (two threads) | 5 |
+| loop | 8 | 5 to 116 s | 5 |
+| droop | 1 | 119 s | 2 |
+| track_ac, noise | 4 each | 3 to 31 s | 2 |
+| controller | 1 | 15 s | 0.3 |
+| planted faults, channel configuration | model bench at 4 corners, controller bench | 528 s in all | |
+| array configuration | DRC, LVS, extraction, droop, two faults | 14 s, 5 s, 5 s, 89 s, 108 s | |
 
 ## Getting started
 
