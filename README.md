@@ -92,7 +92,7 @@ CI ran in 69 minutes on 8 cores, against an aim of 30 minutes and a cap of
 | track_ac, noise | 4 each | 3 to 31 s | 2 |
 | controller | 1 | 15 s | 0.3 |
 | planted faults, channel configuration | model bench at 4 corners, controller bench | 528 s in all | |
-| array configuration | DRC, LVS, extraction, droop, two faults | 14 s, 5 s, 5 s, 89 s, 108 s | |
+| array configuration | DRC, LVS, extraction, droop, two faults | 17 s, 5 s, 5 s, 94 s, 108 s | |
 
 ## Getting started
 
