@@ -15,7 +15,8 @@ isensor in 0 pwl(0 {i_other} {t_move} {i_other} {t_move+1n} {i_held}
 
 * front end, with the comparator's input as load on tia_out
 xtia in tia_out trk ib_tia ib_sf vdd 0 hansamp_tia
-ccmp tia_out 0 50f
+* the comparator takes 59 to 64 fF from 100 to 500 MHz
+ccmp tia_out 0 65f
 
 .include benches/droop_readout.inc
 

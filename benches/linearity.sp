@@ -13,7 +13,8 @@ isensor in 0 dc 0
 
 * front end, with the comparator's input as load on tia_out
 xtia in tia_out trk ib_tia ib_sf vdd 0 hansamp_tia
-ccmp tia_out 0 50f
+* the comparator takes 59 to 64 fF from 100 to 500 MHz
+ccmp tia_out 0 65f
 
 * cell 0 tracks until 20 ns, then is read from 30 ns
 vq q0_source 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
@@ -29,6 +30,44 @@ cadc out 0 2p
 * followers' n-well on the line, which the extraction leaves out (765 um2, 541 um of edge, kit n-well diode)
 cwell out 0 250f
 
+* held nodes of the unused cells
+* Start cells 1 to 31 at 0.1 V, trk's rest level (0.108 V at tt, 0.096 V at ss_cold), as in a
+* recorder idling on its baseline. No source sets these nodes, and each operating point left them
+* anywhere from 0.33 to 0.52 V at tt and near 0.07 V at ss_cold. Their followers leak into the
+* line, so the figure moved with them: from 0.067 to 0.181% at tt and from 0.657 to 0.622% at
+* ss_cold once they were started here.
+.ic v(xa.x1_held)=0.1
+.ic v(xa.x2_held)=0.1
+.ic v(xa.x3_held)=0.1
+.ic v(xa.x4_held)=0.1
+.ic v(xa.x5_held)=0.1
+.ic v(xa.x6_held)=0.1
+.ic v(xa.x7_held)=0.1
+.ic v(xa.x8_held)=0.1
+.ic v(xa.x9_held)=0.1
+.ic v(xa.x10_held)=0.1
+.ic v(xa.x11_held)=0.1
+.ic v(xa.x12_held)=0.1
+.ic v(xa.x13_held)=0.1
+.ic v(xa.x14_held)=0.1
+.ic v(xa.x15_held)=0.1
+.ic v(xa.x16_held)=0.1
+.ic v(xa.x17_held)=0.1
+.ic v(xa.x18_held)=0.1
+.ic v(xa.x19_held)=0.1
+.ic v(xa.x20_held)=0.1
+.ic v(xa.x21_held)=0.1
+.ic v(xa.x22_held)=0.1
+.ic v(xa.x23_held)=0.1
+.ic v(xa.x24_held)=0.1
+.ic v(xa.x25_held)=0.1
+.ic v(xa.x26_held)=0.1
+.ic v(xa.x27_held)=0.1
+.ic v(xa.x28_held)=0.1
+.ic v(xa.x29_held)=0.1
+.ic v(xa.x30_held)=0.1
+.ic v(xa.x31_held)=0.1
+
 .control
 save v(out)
 let reads = vector(8)
@@ -37,7 +76,9 @@ let k = 0
 * one held sample per current, read 110 ns after selection as in readout
 foreach current 0 50u 100u 150u 200u 250u 300u 350u
   alter isensor dc = $current
-  tran 20p 150n 0 100p
+  * The line is read once, settled, so a 1 ns largest step is enough. Against 100 ps it cut the
+  * run from 135 to 58 CPU s at tt and from 203 to 132 s at ss_cold, and moved the figure by 0.001.
+  tran 20p 150n 0 1n
   let read = -1
   meas tran read find v(out) at=140n
   if read < 0

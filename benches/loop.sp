@@ -17,7 +17,8 @@ iprobe_out 0 tia_out dc 0 ac 0
 
 * front end, trigger comparator input and tracking array as its load
 xtia in tia_out trk ib_tia ib_sf vdd_tia 0 hansamp_tia
-ctrigger tia_out 0 50f
+* the comparator takes 59 to 64 fF from 100 to 500 MHz
+ctrigger tia_out 0 65f
 vq vdd qon 0
 xa trk vdd out ib_read vdd 0
 + qon qon 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0

@@ -17,7 +17,8 @@ isensor in 0 dc 0 ac 1
 
 * tracking path, cells 0 and 1 tracking
 xtia in tia_out trk ib_tia ib_sf vdd 0 hansamp_tia
-ctrigger tia_out 0 50f
+* the comparator takes 59 to 64 fF from 100 to 500 MHz
+ctrigger tia_out 0 65f
 vq vdd qon 0
 xa trk vdd out ib_read vdd 0
 + qon qon 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0

@@ -2,7 +2,8 @@ hansamp pedestal spread across the cells under mismatch
 
 * Loosen reltol to 1e-3 to halve the run time. Without mismatch the reads of the record then
 * scatter by about 0.03 mV rms about their trend, as at 1e-4.
-.options reltol=1e-3
+* Trapezoids with KLU take a quarter fewer timepoints through the sampling.
+.options reltol=1e-3 method=trap klu
 
 .param t_read=40n t_slot=125n
 .csparam t_read={t_read} t_slot={t_slot}
@@ -20,7 +21,8 @@ isensor in 0 dc 0.175m
 
 * front end, with the comparator's input as load on tia_out
 xtia in tia_out trk ib_tia ib_sf vdd 0 hansamp_tia
-ccmp tia_out 0 50f
+* the comparator takes 59 to 64 fF from 100 to 500 MHz
+ccmp tia_out 0 65f
 
 * 1 GHz complementary clock, 40 ps edges, 100 Ohm source, stopped after 24 cycles
 vckp ckp_source 0 pulse(0 {vdd} 0.5n 40p 40p 460p 1n 24)
@@ -215,7 +217,8 @@ let k = 0
 while k < 32
   let level = -1
   meas tran level find v(q{$&k}) at=$&t_read
-  if level < 0
+  * A low latch output reads a few tens of nV below zero under trapezoids.
+  if level < -0.5
     echo "error: no level of q$&k"
     quit 1
   end

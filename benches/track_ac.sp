@@ -12,7 +12,8 @@ isensor in 0 dc 0 ac 1
 
 * front end, trigger comparator input as its load
 xtia in tia_out trk ib_tia ib_sf vdd 0 hansamp_tia
-ctrigger tia_out 0 50f
+* the comparator takes 59 to 64 fF from 100 to 500 MHz
+ctrigger tia_out 0 65f
 
 * array in track mode, cells 0 and 1 tracking, no cell read
 vq1 vdd qon 0

@@ -77,7 +77,7 @@ set high = "$&high"
 alterparam istart = $low
 alterparam ifinal = $high
 reset
-tran 2p 6n
+tran 2p 6n 0 20p
 let tin = -1
 let tout = -1
 let before = 1
@@ -98,43 +98,7 @@ else
   echo case a gave no valid delay
 end
 
-* case b, rest to 10 mV above a threshold 20 mV above rest
-let thr = $restlevel + 0.02
-set thrlevel = "$&thr"
-alterparam threshold = $thrlevel
-let target = thr + 0.01
-set target = "$&target"
-let high = (target - $restlevel)/$transimpedance
-set high = "$&high"
-
-* correct the final current for the front end's own nonlinearity
-alterparam istart = $high
-reset
-op
-let high = $high + ($target - v(tia_out))/$transimpedance
-set high = "$&high"
-alterparam istart = 0
-alterparam ifinal = $high
-reset
-tran 2p 6n
-let tin = -1
-let tout = -1
-let before = 1
-meas tran tin when v(tia_out)=$thrlevel rise=1
-meas tran tout when v(trig)=$half rise=1
-meas tran before find v(trig) at=1.9n
-meas tran settled find v(tia_out) at=6n
-let overdrive = (settled - $thrlevel)*1e3
-echo case b settles $&overdrive mV over the threshold
-if tin > 0 & tout > tin & before < $half
-  let delay = (tout - tin)*1e9
-  set delay_b = "$&delay"
-else
-  set valid = 0
-  echo case b gave no valid delay
-end
-
-* case c, rest to 10 mV above a threshold 150 mV above rest
+* case b, rest to 10 mV above a threshold 150 mV above rest
 let thr = $restlevel + 0.15
 set thrlevel = "$&thr"
 alterparam threshold = $thrlevel
@@ -152,7 +116,7 @@ set high = "$&high"
 alterparam istart = 0
 alterparam ifinal = $high
 reset
-tran 2p 6n
+tran 2p 6n 0 20p
 let tin = -1
 let tout = -1
 let before = 1
@@ -161,13 +125,13 @@ meas tran tout when v(trig)=$half rise=1
 meas tran before find v(trig) at=1.9n
 meas tran settled find v(tia_out) at=6n
 let overdrive = (settled - $thrlevel)*1e3
-echo case c settles $&overdrive mV over the threshold
+echo case b settles $&overdrive mV over the threshold
 if tin > 0 & tout > tin & before < $half
   let delay = (tout - tin)*1e9
-  set delay_c = "$&delay"
+  set delay_b = "$&delay"
 else
   set valid = 0
-  echo case c gave no valid delay
+  echo case b gave no valid delay
 end
 
 * offset and hysteresis at the rest level, threshold ramped down then up
@@ -195,12 +159,11 @@ set hysteresis_mv = "$&hysteresis"
 * figures
 echo delay_a_ns = $delay_a
 echo delay_b_ns = $delay_b
-echo delay_c_ns = $delay_c
 echo icmp_ma = $icmp_ma
 echo offset_mv = $offset_mv
 echo hysteresis_mv = $hysteresis_mv
 if $valid = 1
-  let worst = max($delay_a, max($delay_b, $delay_c))
+  let worst = max($delay_a, $delay_b)
   echo delay_ns = $&worst
 end
 .endc

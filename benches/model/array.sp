@@ -18,7 +18,8 @@ isensor in 0 pwl(0 0 40n 0 41n 0.175m 70n 0.175m 71n 0.35m 100n 0.35m 101n 0.175
 
 * front end, with the comparator's input as load on tia_out
 xtia in tia_out trk ib_tia ib_sf vdd 0 hansamp_tia
-ccmp tia_out 0 50f
+* the comparator takes 59 to 64 fF from 100 to 500 MHz
+ccmp tia_out 0 65f
 cw_tia tia_out 0 20f
 cw_trk trk 0 30f
 
