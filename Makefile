@@ -48,12 +48,22 @@ unit: venv
 	$(VPY) -m pytest -q tests
 
 # every configuration in signoff/, then the open items
+# The drawn blocks' configurations are short and mostly single-threaded, so they run beside the
+# channel's, whose last minutes (the planted faults) keep only half the cores busy.
 signoff: rtl venv gds
-	@echo "== signoff run on every configuration in signoff/: every row at its corners, 20 mismatch samples where the limits ask (about 40 min on 8 cores)"
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== signoff run $$config"; \
-	  PATH=$(abspath $(VENV))/bin:$$PATH signoff run $$config || status=1; \
+	@echo "== signoff run on every configuration in signoff/: every row at its corners, 20 mismatch samples where the limits ask (about 45 min on 8 cores)"
+	@mkdir -p build/signoff; status=0; pids=""; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|$(CONFIG)) continue ;; esac; \
+	  echo "== signoff run $$config in the background, log in build/signoff/$$(basename $$config .toml).log"; \
+	  PATH=$(abspath $(VENV))/bin:$$PATH signoff run $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!:$$config"; \
+	done; \
+	echo "== signoff run $(CONFIG)"; \
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run $(CONFIG) || status=1; \
+	for entry in $$pids; do \
+	  pid=$${entry%%:*}; config=$${entry#*:}; \
+	  wait $$pid || status=1; \
+	  echo "== signoff run $$config"; cat build/signoff/$$(basename $$config .toml).log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

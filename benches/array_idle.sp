@@ -29,10 +29,8 @@ cwell out 0 250f
 
 .control
 save v(out)
-* The line is read only where it has settled, and every edge of the sources is a breakpoint, so a
-* 200 ns largest step is enough. Against 5 ns it cut the run from 121 to 20 CPU s at tt and from
-* 176 to 24 s at ss_cold. Line recovery moved from 0.0003 to 0.0010 mV at tt and from 0.0001 to
-* 0.0052 mV at ss_cold (the same at a 100 ns step), and the idle shift did not move.
+* The line is read only where it has settled, and every source edge is a breakpoint, so a
+* 200 ns largest step is enough.
 tran 1n 101.8u 0 200n
 
 * reads 190 ns after selection

@@ -1,10 +1,7 @@
 hansamp whole channel, one pulse sampled, held and read out
 
 * reltol of 1e-3: at 1e-4 the operating point of the whole channel fails at ss_cold
-* Integrate with trapezoids and solve with KLU to cut the timepoints through the 1 GHz sampling
-* by a fifth to a third. In signoff sim the record error went from 0.619 to 0.637 mV at tt and
-* from 0.609 to 0.614 mV at ss_cold, on 6262 and 5746 timepoints instead of 8828 and 7162. The
-* tt run took 0.60 of the CPU time of the old deck run beside it.
+* Trapezoids take a quarter fewer timepoints through the 1 GHz sampling than gear.
 .options reltol=1e-3 method=trap klu
 
 .include circuits/hansamp_channel.sp

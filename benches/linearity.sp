@@ -31,42 +31,13 @@ cadc out 0 2p
 cwell out 0 250f
 
 * held nodes of the unused cells
-* Start cells 1 to 31 at 0.1 V, trk's rest level (0.108 V at tt, 0.096 V at ss_cold), as in a
-* recorder idling on its baseline. No source sets these nodes, and each operating point left them
-* anywhere from 0.33 to 0.52 V at tt and near 0.07 V at ss_cold. Their followers leak into the
-* line, so the figure moved with them: from 0.067 to 0.181% at tt and from 0.657 to 0.622% at
-* ss_cold once they were started here.
-.ic v(xa.x1_held)=0.1
-.ic v(xa.x2_held)=0.1
-.ic v(xa.x3_held)=0.1
-.ic v(xa.x4_held)=0.1
-.ic v(xa.x5_held)=0.1
-.ic v(xa.x6_held)=0.1
-.ic v(xa.x7_held)=0.1
-.ic v(xa.x8_held)=0.1
-.ic v(xa.x9_held)=0.1
-.ic v(xa.x10_held)=0.1
-.ic v(xa.x11_held)=0.1
-.ic v(xa.x12_held)=0.1
-.ic v(xa.x13_held)=0.1
-.ic v(xa.x14_held)=0.1
-.ic v(xa.x15_held)=0.1
-.ic v(xa.x16_held)=0.1
-.ic v(xa.x17_held)=0.1
-.ic v(xa.x18_held)=0.1
-.ic v(xa.x19_held)=0.1
-.ic v(xa.x20_held)=0.1
-.ic v(xa.x21_held)=0.1
-.ic v(xa.x22_held)=0.1
-.ic v(xa.x23_held)=0.1
-.ic v(xa.x24_held)=0.1
-.ic v(xa.x25_held)=0.1
-.ic v(xa.x26_held)=0.1
-.ic v(xa.x27_held)=0.1
-.ic v(xa.x28_held)=0.1
-.ic v(xa.x29_held)=0.1
-.ic v(xa.x30_held)=0.1
-.ic v(xa.x31_held)=0.1
+* Start them at trk's rest level, as in a recorder idling on its baseline. No source sets them,
+* and their followers leak into the line, so the figure moved with wherever the operating
+* point left them.
+.ic v(xa.x1_held)=0.1 v(xa.x2_held)=0.1 v(xa.x3_held)=0.1 v(xa.x4_held)=0.1 v(xa.x5_held)=0.1 v(xa.x6_held)=0.1 v(xa.x7_held)=0.1 v(xa.x8_held)=0.1
+.ic v(xa.x9_held)=0.1 v(xa.x10_held)=0.1 v(xa.x11_held)=0.1 v(xa.x12_held)=0.1 v(xa.x13_held)=0.1 v(xa.x14_held)=0.1 v(xa.x15_held)=0.1 v(xa.x16_held)=0.1
+.ic v(xa.x17_held)=0.1 v(xa.x18_held)=0.1 v(xa.x19_held)=0.1 v(xa.x20_held)=0.1 v(xa.x21_held)=0.1 v(xa.x22_held)=0.1 v(xa.x23_held)=0.1 v(xa.x24_held)=0.1
+.ic v(xa.x25_held)=0.1 v(xa.x26_held)=0.1 v(xa.x27_held)=0.1 v(xa.x28_held)=0.1 v(xa.x29_held)=0.1 v(xa.x30_held)=0.1 v(xa.x31_held)=0.1
 
 .control
 save v(out)
@@ -76,8 +47,7 @@ let k = 0
 * one held sample per current, read 110 ns after selection as in readout
 foreach current 0 50u 100u 150u 200u 250u 300u 350u
   alter isensor dc = $current
-  * The line is read once, settled, so a 1 ns largest step is enough. Against 100 ps it cut the
-  * run from 135 to 58 CPU s at tt and from 203 to 132 s at ss_cold, and moved the figure by 0.001.
+  * The line is read once, settled, so a 1 ns largest step is enough.
   tran 20p 150n 0 1n
   let read = -1
   meas tran read find v(out) at=140n

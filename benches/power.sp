@@ -1,10 +1,7 @@
 hansamp supply power while sampling
 
 * reltol of 1e-3: at 1e-4 the operating point of the whole channel fails at ss_cold
-* Integrate with trapezoids and solve with KLU to cut the timepoints through the sampling by a
-* quarter to a third. In signoff sim the supply power went from 6.505 to 6.508 mW at tt and
-* stayed at 5.291 mW at ss_cold, on 3949 and 3509 timepoints instead of 5823 and 4554. The
-* ss_cold run took 0.70 of the CPU time of the old deck run beside it.
+* Trapezoids take a quarter fewer timepoints through the 1 GHz sampling than gear.
 .options reltol=1e-3 method=trap klu
 
 .include circuits/hansamp_channel.sp

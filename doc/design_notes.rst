@@ -226,5 +226,174 @@ array.
 The same 0.44 uV appears after 2 ns and after 2 us, so it is the difference
 between the two solutions' tolerances, not a node still moving. The holding
 cells' held nodes reach trk only through an off switch (picoampere leakage,
-about 1 fF of overlap) and the line only through an unselected follower's
-gate, so their level does not bear on any figure that these benches print.
+about 1 fF of overlap), but they reach the line through their followers, and
+the line is what ``linearity`` reads. With the eight operating points
+leaving them anywhere from 0.33 to 0.52 V at tt, the INL read 0.067%; started
+at 0.1 V it reads 0.181%, and at 0.326 and 0.5 V 0.101 and 0.065% (runs of
+the bench at tt). The bench therefore starts the 31 unused held nodes at
+0.1 V, trk's rest level (0.108 V at tt, 0.096 V at ss_cold), which is what
+they hold while a recorder idles on its baseline.
+
+Comparator offset
+-----------------
+
+The comparator's offset is the mean of its rising and falling trip points
+less vth. ``trigger_mismatch`` finds both on slow ramps for each of the 20
+fixed-seed mismatch samples at every corner (the row trigger_offset), and the
+stage-by-stage budget below comes from ``offset_budget`` (``signoff sim
+signoff/hansamp.toml offset_budget --corner tt``). That command sweeps the
+comparator alone through its rising trip point, with the hysteresis held in
+its trig-low state, and shifts one device at a time by one sigma of each of
+the kit's mismatch draws: the threshold (3.9 mV um over the square root of
+the area for NMOS, 2.2 mV um for PMOS), the mobility factor, 2 nm of length
+and 4 nm of width. The kit draws the length and width shifts per device,
+whatever its size. An rppd is shifted by its spread from a 40-seed run of one
+resistor (1.26% at 0.5 by 4.5 um, 0.51% at 1 by 9 um, 0.34% at 1 by 28 um).
+Each stage's share is the root sum of squares of its devices' shifts, both
+sides of the pair counted.
+
+.. list-table:: Offset budget, schematic comparator alone (mV rms)
+   :header-rows: 1
+
+   * - Stage
+     - Before, tt
+     - Before, ff_hot
+     - Now, tt
+     - Now, ss_cold
+     - Now, ss_hot
+     - Now, ff_hot
+BUDGETTABLE
+
+Before the redesign the first pair (8 um by 0.13 um) carried most of it. At
+0.13 um the kit's 2 nm of length moved a device's current by as much as
+3.7 mV of threshold, more than its threshold draw of 2.9 mV. The stages
+behind it had a gain of 1.7 each, so stages 2 to 4 added as much again. The
+plan's hand figure of about 5 mV had taken the length term at 1.8 mV for
+the pair. The runs read more than the budget on the 20 samples that CI uses
+(11.7 mV rms at tt against 9.1 mV), and 8.8 mV on 40 other seeds (101 to 140,
+outside signoff), so those 20 samples happen to fall about 1.2 times wide of
+the budget for either design.
+
+The redesign therefore moved the first pair to 32 um by 0.3 um, where the
+length term falls to about 0.9 mV, and raised the first stage's gain to
+about 3 with sinks that bleed two thirds of the pair's current, so that the
+3.7 kOhm loads still sit near 0.19 V. Stage 2 bleeds half its current for a
+gain near 2.5, and the fourth gain stage went. The level-shifting followers
+are 40 um by 0.5 um at 100 uA. Longer followers match better, but in weak
+inversion with the body at vss they keep their gate-to-bulk capacitance,
+and 60 um by 1 um put 150 fF on tia_out.
+
+.. list-table:: The comparator before and after, schematic
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Now
+   * - offset, 20 samples, rms at tt, ss_cold, ss_hot, ff_hot (mV)
+     - 11.7, 8.7, 10.3, 14.2
+     - 3.27, 2.89, 3.41, 3.92
+   * - offset, worst of the 80 samples (mV)
+     - 32.3 at ff_hot, where a further sample never fired
+     - 7.78 at ff_hot
+   * - delay at 10 mV past each sample's own trip point, worst (ns)
+     - 0.89 at ss_hot
+     - 1.11 at ss_hot
+   * - delay through the TIA, nominal, tt and ss_hot (ns)
+     - 0.732, 0.894
+     - 0.898, 1.058
+   * - hysteresis, nominal, tt (mV)
+     - 1.8
+     - 1.2
+   * - input capacitance at tia_out, 100 to 500 MHz (fF)
+     - 32 to 34
+     - 59 to 64
+   * - supply current at tt, with its 50 uA bias (mA)
+     - 0.95
+     - 1.18
+
+The "before" and "now" figures come from ``signoff sim`` of
+``trigger_mismatch`` on each comparator at all four corners (the earlier one
+with 50 fF on tia_out in the bench's TIA table). The input capacitance is the imaginary part
+of the input admittance at the rest level, in an ac run of the comparator
+alone. The benches that stand in a capacitor for the comparator on tia_out
+(``track_ac``, ``loop``, ``noise``, ``droop``, ``linearity``, ``pedestals``
+and the model's array deck) now use 65 fF instead of 50 fF. In ``loop`` the
+phase margin at ff_hot moved from 64.6 to 64.3 degrees, and a second
+comparator, which the dual-threshold mode adds, would cost about one degree
+more at the measured 0.017 degrees per fF.
+
+The delay grew because the first pair's gates and drains are four times
+larger and the bleed loads are slower. It keeps 0.09 ns under the limit at
+ss_hot in the worst sample. The trigger_mismatch bench drives the comparator
+from an exponential edge with the TIA's closed-loop time constant through
+the peak of its output impedance, which reads 0.05 ns slower than the TIA
+itself at ss_hot for this comparator.
+
+Run time of the benches
+-----------------------
+
+CI had reached 347 CPU-minutes. Each bench below was given the cheapest
+solver setting or step that keeps its figure within a tenth of its margin,
+checked with ``signoff sim`` on one sample at tt and ss_cold, before and after,
+with the earlier comparator. Times are user CPU seconds of one run on a
+loaded machine, so they scatter by about a quarter; where a ratio is given,
+the two decks ran side by side.
+
+.. list-table:: Cuts and their check
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - Figure at tt, before and after
+     - Figure at ss_cold, before and after
+     - CPU s at tt, before and after
+   * - pedestals (sample 1)
+     - trapezoids with KLU; a low latch output of -44 nV no longer reads as
+       a failed measure
+     - 1.228, 1.227 mV
+     - 1.235, 1.202 mV
+     - 299, 237 (two samples)
+   * - channel
+     - trapezoids with KLU
+     - 0.619, 0.637 mV
+     - 0.609, 0.614 mV
+     - ratio 0.60
+   * - power
+     - trapezoids with KLU
+     - 6.505, 6.508 mW
+     - 5.291, 5.291 mW
+     - 248, 184; ratio 0.70 at ss_cold
+   * - linearity
+     - 1 ns largest step
+     - 0.0674, 0.0660%
+     - 0.6575, 0.6586%
+     - 135, 58
+   * - linearity
+     - and the unused held nodes started at 0.1 V
+     - 0.0674, 0.181%
+     - 0.6575, 0.622%
+     - 135, 42
+   * - array_idle
+     - 200 ns largest step
+     - 0.0003, 0.0010 mV (line recovery)
+     - 0.0001, 0.0052 mV
+     - 121, 20
+   * - trigger
+     - 20 ps largest step; case b, the same stimulus as case a, dropped
+     - 0.7322, 0.7316 ns
+     - 0.8070, 0.8064 ns
+     - 121, 39
+   * - model, pulse run
+     - KLU, gear kept
+     - 0.531, 0.531%
+     - 0.893, 0.893%
+     - 176, 161 (the pulse deck alone)
+
+Every cut holds its figure to a tenth of the margin except the defined start
+of linearity's held nodes, which is a correction rather than a cut (see
+Operating points). Trapezoids in the model's pulse run moved the peak error
+from 0.531 to 0.144% at tt and from 0.893 to 0.668% at ss_cold, so that run
+stays on gear; the pulse run's own integration error is therefore a few
+tenths of a percent. KLU alone saves nothing in channel and power: the
+trapezoids take the fewer timepoints (8828 to 6262 at tt in channel). The
+strobes bench is unchanged (see Tolerance of the sampling-instant bench).

@@ -199,3 +199,57 @@ this table comes from the extracted array unless it says otherwise.
        a settled transient on every node that a bench reads.
      - Design notes, tolerance of the sampling-instant bench and operating
        points.
+
+Review of the signed-off channel
+--------------------------------
+
+With the whole specification signed off, the figures were tried in cases
+that the benches had not chosen, and the plan for the next steps was read
+against the landed netlists. The findings below are those that the present
+design covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R17
+     - On 20 fixed-seed mismatch samples the comparator's offset was about
+       10 mV rms, so at 10 mV of overdrive above vth a third of the samples
+       missed 1.2 ns or never fired. No row ran the comparator under
+       mismatch.
+     - trigger on silicon
+     - The comparator was redesigned for offset (32 um by 0.3 um first
+       pair, bleed loads for a first-stage gain of 3, one gain stage fewer):
+       2.9 to 3.9 mV rms and 7.8 mV at worst. The locked row
+       trigger_delay_mismatch takes the overdrive past each sample's own trip
+       point, and the project's own row trigger_offset holds the offset to
+       10 mV in every sample.
+     - ``trigger_mismatch`` (trigger_delay_mismatch, trigger_offset), 20
+       samples at every corner; ``trigger`` (trigger_delay).
+   * - R21
+     - CI took 347 CPU-minutes, 108 minutes beside other work, against a
+       120-minute limit.
+     - CI time
+     - Trapezoids with KLU in pedestals, channel and power, KLU in the
+       model's pulse run, a largest step no finer than the measure in
+       array_idle, linearity and trigger, one of trigger's two identical
+       cases dropped, and the drawn blocks' configuration run beside the
+       channel's. Each figure was checked before and after at tt and
+       ss_cold.
+     - Design notes, run time of the benches; the README's run-time table.
+   * - R24
+     - A hand budget put the comparator's offset near 5 mV rms, against the
+       8 to 11 mV that the mismatch runs read.
+     - trigger offset
+     - ``offset_budget`` shifts each device by one sigma of each of the
+       kit's draws and reads the trip point. It gave 9.1 mV for the earlier
+       comparator at tt: the kit's 2 nm of length mismatch is drawn per
+       device whatever its size, and at 0.13 um it is the largest term. The
+       redesign was sized against this budget (2.9 mV at tt).
+     - ``offset_budget`` (design bench, outside CI); design notes,
+       comparator offset.

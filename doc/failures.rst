@@ -92,6 +92,34 @@ Follower settling
    With 20 uA followers the case from rest to 150 mV above it took 175 ps
    to settle its last 10 mV. They now run at 50 uA.
 
+Offset under mismatch
+   On the kit's 20 fixed-seed mismatch samples the comparator's input offset
+   was 8.7 to 14.2 mV rms over the corners (``trigger_mismatch``), so a
+   threshold 20 mV above rest was missed by up to 32 mV, and at ff_hot one
+   sample never fired. The first pair was
+   8 um by 0.13 um, and the kit draws an absolute 2 nm of length mismatch on
+   every device, which at 0.13 um moved a device's current by as much as
+   3.7 mV of threshold, more than its threshold mismatch. With a stage gain
+   of 1.7, stages 2 to 4 added as much again. The first pair is now 32 um by
+   0.3 um, the first two stages bleed part of their current into matched
+   sinks so that their loads give a gain of 3 and 2.5, and one gain stage
+   went. On the same samples the offset is 2.9 to 3.9 mV rms over the
+   corners and 7.8 mV at worst (see the design notes for the budget).
+
+Larger pair alone
+   A 24 um by 0.4 um first pair on 1 um wide loads, with the stages behind it
+   unchanged, cut the offset only to 8.5 mV rms at tt and slowed the
+   trigger to 1.14 ns at ss_hot. The pair's gain stayed near 1.7 because a
+   PMOS pair at 75 uA sits in strong inversion, so stage 2 still gave
+   4.5 mV. Bleed sinks, which let the loads carry a third of the current,
+   raised the first stage's gain instead.
+
+Input capacitance of long followers
+   Level-shifting followers of 60 um by 1 um matched well (0.6 mV a device)
+   but put 150 fF on tia_out against 32 fF before, because a follower in
+   weak inversion with its body at vss keeps most of its gate-to-bulk
+   capacitance. They are now 40 um by 0.5 um at 100 uA, 59 to 64 fF.
+
 Array
 -----
 

@@ -28,8 +28,11 @@ class BenchError(Exception):
     pass
 
 
+LOG_PREFIX = "model bench"
+
+
 def log(message):
-    print(f"model bench: {message}", flush=True)
+    print(f"{LOG_PREFIX}: {message}", flush=True)
 
 
 # ngspice runs

@@ -6,9 +6,7 @@ hansamp model agreement, one 0.3 mA pulse through the whole channel
 .csparam t_end={t_end} t_stop={t_stop}
 
 * reltol of 1e-3: at 1e-4 the operating point of the whole channel fails at ss_cold
-* Solve with KLU, which cut this run by 9 to 16% of its CPU time in two paired runs at tt and left
-* the peak error unchanged (0.531% at tt, 0.893% at ss_cold). Gear is kept, because trapezoids
-* moved the peak error from 0.531 to 0.144% at tt and from 0.893 to 0.668% at ss_cold.
+* KLU but not trapezoids: trapezoids moved the peak by several tenths of a percent.
 .options reltol=1e-3 klu
 
 * supply, bias currents and bench drivers

@@ -132,7 +132,7 @@ is included by the benches; the five leaf blocks are the cells that
 | Block | Contents |
 |---|---|
 | hansamp_tia | common-source NMOS (200 um by 0.5 um) with a 1.5 mA PMOS load, rppd of 1 kOhm with 55 fF of cap_cmim across it, NMOS follower with a 1 mA sink onto trk |
-| hansamp_trigger | matched NMOS level-shifting followers, a PMOS input pair, four PMOS stages on rppd loads, a mirror stage with steered hysteresis, CMOS output |
+| hansamp_trigger | matched NMOS level-shifting followers, a 32 um by 0.3 um PMOS input pair on bleed loads (gain near 3), a second bleed stage and a third PMOS stage on rppd loads, a mirror stage with steered hysteresis, CMOS output |
 | hansamp_clkgen | self-timed ph1 and ph2 pulses from ck_p and ck_n through matched paths, a run synchroniser of three latches, and hold_b through a replica of the phase path and ring latch |
 | hansamp_ring | 16 static master-slave flip-flops holding one token; reset sets both latches of flip-flop 0 |
 | hansamp_array | 32 hansamp_cell and a dummy column at each end, the line source, the any-select detector, and a reference follower that holds the idle line while no cell is selected; drawn |
@@ -190,11 +190,13 @@ signoff sim signoff/hansamp.toml track_ac --corner ss_hot
 | droop | droop | a sample held at each end of the range while trk sits at the other, the worse of 4.2 us idle and a 4.125 us readout of the other 31 cells, which hold the other end |
 | strobes | sample_timing | the 32 switch turn-off instants of a running ring from 4.3 ns, after its first turn-off, and the 31 of records stopped on ph1 and on ph2, against a 500 ps grid |
 | trigger | trigger_delay | steps through the TIA's output, thresholds 20 and 150 mV above rest |
+| trigger_mismatch | trigger_delay_mismatch, trigger_offset (own row) | the comparator alone, 20 mismatch samples at every corner, fed through the TIA's output impedance at that corner: slow ramps find the rising and falling trip points, then a step from 20 mV below to 10 mV above the rising one |
 | power | power | supply and bias current while sampling, over two ring turns |
 | channel | function_typ, function | one 0.3 mA pulse sampled, stopped by the controller, read out at 8 MHz |
 | loop | stability | the TIA's return ratio from a two-port taken at in and tia_out |
 | devices | none | thresholds against length, switch on-resistance and off-current, follower gate current |
 | clkring | none | hold against a running clock, stop and reset of the ring |
+| offset_budget (command) | none | the comparator's offset, device by device and stage by stage, from one-sigma shifts of each of the kit's mismatch draws |
 | array_idle | idle_shift, line_recovery (own rows) | one held value read after 1 us and 100 us of idle, and the line's return to its idle level |
 | pedestals | pedestal_spread (stretch) | a constant 0.175 mA sampled by the running ring, stopped, and all cells read at 8 MHz; rms of the 31 record cells about their mean |
 | model (command) | model_agreement, sndr (stretch) | fits the model from block runs, compares its recorded peak of a 0.3 mA pulse with a short transistor run, and runs a 50 MHz tone over 40 records in the model |
