@@ -234,6 +234,37 @@ the bench at tt). The bench therefore starts the 31 unused held nodes at
 0.1 V, trk's rest level (0.108 V at tt, 0.096 V at ss_cold), which is what
 they hold while a recorder idles on its baseline.
 
+Track-window memory
+-------------------
+
+A cell tracks for 1 ns of each ring turn, so what it samples keeps a share of
+what it held one turn before. ``track_memory`` starts cell 0's held node at
+one end of the range, lets it track trk at the other end for one 1 ns window
+of q, and compares the held value with a start at the same end.
+
+.. list-table:: Memory of the other end of the range after one window (schematic TIA, extracted array)
+   :header-rows: 1
+
+   * - Corner
+     - trk at the bottom (mV)
+     - trk at the top (mV)
+     - Worst, share of the range
+   * - tt
+     - 0.13
+     - 0.44
+     - 0.17%
+   * - ss_cold
+     - 0.33
+     - 1.18
+     - 0.42%
+
+At ss_cold the switch has about 0.06 V of overdrive at the top of the range,
+so its time constant there is several times the bottom's, and a full-scale
+step leaves 1.2 mV behind. The running ring of the review's run read
+1.72 mV (0.63%). No row holds this figure. It adds to the channel's error on
+fast signals, and the bootstrapped switch drive planned in the architecture
+removes its cause.
+
 Comparator offset
 -----------------
 
@@ -262,7 +293,83 @@ sides of the pair counted.
      - Now, ss_cold
      - Now, ss_hot
      - Now, ff_hot
-BUDGETTABLE
+   * - level-shifting followers
+     - 1.75
+     - 1.76
+     - 1.24
+     - 1.24
+     - 1.24
+     - 1.24
+   * - follower sinks
+     - 0.89
+     - 1.01
+     - 0.63
+     - 0.51
+     - 0.57
+     - 0.72
+   * - stage 1 pair
+     - 6.73
+     - 8.25
+     - 1.68
+     - 1.89
+     - 1.90
+     - 1.66
+   * - stage 1 bleed sinks
+     - 
+     - 
+     - 1.25
+     - 1.54
+     - 1.28
+     - 1.04
+   * - stage 1 loads
+     - 2.02
+     - 1.97
+     - 0.33
+     - 0.36
+     - 0.38
+     - 0.32
+   * - stage 2
+     - 4.24
+     - 5.47
+     - 1.02
+     - 1.04
+     - 1.16
+     - 1.19
+   * - stage 3
+     - 2.53
+     - 3.51
+     - 0.51
+     - 0.46
+     - 0.59
+     - 0.71
+   * - stage 4
+     - 1.51
+     - 2.25
+     - 
+     - 
+     - 
+     - 
+   * - hysteresis stage and mirror
+     - 1.85
+     - 2.39
+     - 0.73
+     - 0.70
+     - 0.89
+     - 1.01
+   * - output, bias and tails
+     - 0.25
+     - 0.31
+     - 0.07
+     - 0.07
+     - 0.10
+     - 0.10
+   * - all
+     - 9.13
+     - 11.37
+     - 2.88
+     - 3.10
+     - 3.12
+     - 2.99
 
 Before the redesign the first pair (8 um by 0.13 um) carried most of it. At
 0.13 um the kit's 2 nm of length moved a device's current by as much as
@@ -272,7 +379,8 @@ plan's hand figure of about 5 mV had taken the length term at 1.8 mV for
 the pair. The runs read more than the budget on the 20 samples that CI uses
 (11.7 mV rms at tt against 9.1 mV), and 8.8 mV on 40 other seeds (101 to 140,
 outside signoff), so those 20 samples happen to fall about 1.2 times wide of
-the budget for either design.
+the budget for either design. For the present comparator the budget is 2.9
+to 3.1 mV over the corners, against 2.9 to 3.9 mV rms on those samples.
 
 The redesign therefore moved the first pair to 32 um by 0.3 um, where the
 length term falls to about 0.9 mV, and raised the first stage's gain to

@@ -231,6 +231,16 @@ design covers.
        10 mV in every sample.
      - ``trigger_mismatch`` (trigger_delay_mismatch, trigger_offset), 20
        samples at every corner; ``trigger`` (trigger_delay).
+   * - R20
+     - At ss_cold a cell tracking for one 1 ns window keeps part of a
+       full-scale step that it held one ring turn before (1.72 mV, 0.63%, in
+       the review's run), and a deck comment said a running recorder never
+       has it.
+     - dynamic accuracy
+     - No fix yet: the bootstrapped switch drive removes the cause. The
+       figure is stated in the design notes and the comment corrected.
+     - ``track_memory`` (design bench, outside CI): 1.18 mV (0.42%) at the
+       top of the range at ss_cold; design notes, track-window memory.
    * - R21
      - CI took 347 CPU-minutes, 108 minutes beside other work, against a
        120-minute limit.

@@ -72,7 +72,8 @@ def load_config(path, root=ROOT):
             raise DatasheetError(f"{path}: a [[spec]] row without name or figure")
         if "min" not in row and "max" not in row:
             raise DatasheetError(f"{path}: row {row['name']} has no limit")
-    return {"name": path.stem, "kind": kinds.pop(), "corners": corners, "rows": rows}
+    decks = {bench["name"]: root / bench["deck"] for part in parts + [own] for bench in part.get("bench", []) if "deck" in bench}
+    return {"name": path.stem, "kind": kinds.pop(), "corners": corners, "rows": rows, "decks": decks}
 
 
 def typical_corner(corners):
@@ -234,7 +235,20 @@ def source_of(row, config):
         return "logic"
     if config["kind"] == "analog":
         return "extracted array"
+    # a deck that holds neither the array nor the channel simulates schematic blocks alone
+    deck = config.get("decks", {}).get(bench)
+    if deck and not re.search(r"\bhansamp_(array|channel)\b", deck_text(deck)):
+        return "schematic"
     return "extracted array with schematic blocks"
+
+
+def deck_text(deck, root=ROOT):
+    """A deck with the project files that it includes."""
+    text = deck.read_text()
+    for name in re.findall(r"(?im)^\.include\s+\"?([^\s\"]+)", text):
+        if (root / name).is_file():
+            text += deck_text(root / name, root)
+    return text
 
 
 def check_extracted_array(run):

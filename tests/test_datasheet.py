@@ -194,3 +194,25 @@ def test_corner_plot_is_small(tmp_path):
 
 def test_partial_never_writes_doc():
     assert datasheet.main(["--runs", str(CASES), "--partial", "--out", str(ROOT / "doc")]) == 2
+
+
+def test_source_follows_the_deck(tmp_path):
+    print("a deck with the comparator alone is schematic, one with the channel or array is not")
+    alone = tmp_path / "alone.sp"
+    alone.write_text("comparator alone\nxdut inp vth trig ib vdd 0 hansamp_trigger\n")
+    whole = tmp_path / "whole.sp"
+    whole.write_text("whole channel\n.include circuits/hansamp_channel.sp\n")
+    row = {"name": "trigger_offset", "figure": "alone.offset_abs_mv"}
+    setup = {"kind": "models", "decks": {"alone": alone, "whole": whole}}
+    assert datasheet.source_of(row, setup) == "schematic"
+    assert datasheet.source_of(dict(row, figure="whole.record_error_mv"), setup) == "extracted array with schematic blocks"
+    assert datasheet.source_of(dict(row, figure="model.peak_error_pct"), setup) == "model"
+
+
+def test_source_follows_includes(tmp_path):
+    print("an array reached through an included file counts")
+    (tmp_path / "readout.inc").write_text("xa trk hold_b out ib vdd 0 hansamp_array\n")
+    deck = tmp_path / "droop.sp"
+    deck.write_text(f"droop\n.include {tmp_path / 'readout.inc'}\n")
+    setup = {"kind": "models", "decks": {"droop": deck}}
+    assert datasheet.source_of({"name": "droop", "figure": "droop.droop_mv"}, setup) == "extracted array with schematic blocks"

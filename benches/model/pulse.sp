@@ -135,7 +135,8 @@ ctrig trig 0 5f
 
 * every held node at trk's rest level, as after earlier ring turns on the baseline
 * From the operating point the held nodes sit near 0.5 V, and at ss_cold a cell's first 1 ns of
-* tracking leaves about 8 mV of that start, which a running recorder never has.
+* tracking leaves about 8 mV of that start. A running recorder keeps a share of the sample taken
+* one ring turn before (see track_memory), but never of a level that it did not sample.
 .ic v(xch.xa.x0_held)={held_start}
 .ic v(xch.xa.x1_held)={held_start}
 .ic v(xch.xa.x2_held)={held_start}

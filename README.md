@@ -27,36 +27,48 @@ strobes), carried to 1.2 V sg13_lv devices. The channel runs from 1.08 to
 ## Results
 
 The figures below come from `.ci/run` (`make test`) on a clean clone of
-commit 9278eb2 with an empty HOME, on 2026-12-20. Both configurations ended
+commit 64f03c4 with an empty HOME, on 2026-12-20. Both configurations ended
 in SIGNOFF PASS, with all four planted faults caught. The array is the
-extracted layout in every row (`signoff/hansamp.toml` gives it its layout
-key), and every other block is its schematic, so each transistor figure is
-from the schematic blocks with the extracted array, except the array's own
-droop row, which is the extracted array alone. The model rows come from the
-real-number model, fitted at each corner from block runs, and the logic rows
-from Icarus and the OpenROAD flow. Where a row has temperatures or mismatch
-samples, the worst is given. `doc/datasheet.rst` has the same table with
-margins, made by `make datasheet` from that run.
+extracted layout in every row that holds it (`signoff/hansamp.toml` gives it
+its layout key), and every other block is its schematic, so each transistor
+figure is from the schematic blocks with the extracted array, except the
+array's own droop row, which is the extracted array alone, and the
+comparator rows of `trigger_mismatch`, which are its schematic alone. The
+model rows come from the real-number model, fitted at each corner from block
+runs, and the logic rows from Icarus and the OpenROAD flow. Where a row has
+temperatures or mismatch samples, the worst is given. `doc/datasheet.rst`
+has the same table with margins, made by `make datasheet` from that run.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| bandwidth, sensor current to cell capacitor (MHz) | at least 250 | 396.6 | 304.2 | 279.2 | 415.9 |
-| held-sample INL, 0 to 0.35 mA (%) | at most 1.0 | 0.067 | 0.657 | 0.500 | 0.156 |
-| noise per sample at 70 C, .noise plus kT/C (mV) | at most 0.6 | 0.303 | 0.282 | 0.282 | 0.335 |
-| droop over a 4.125 us readout and 4.2 us idle (mV) | at most 5 | | | | 3.07 |
-| droop, the extracted array alone (mV) | at most 5 | | | | 3.05 |
-| sampling instants against a 500 ps grid, worst of 20 mismatch samples (ps rms) | at most 10 | 4.05 | 6.19 | 6.07 | 2.97 |
-| trigger delay at 10 mV overdrive (ns) | at most 1.2 | 0.732 | 0.807 | 0.894 | 0.698 |
-| supply power while sampling (mW) | at most 12 | 6.50 | | | |
-| record error, whole channel (mV) | at most 4 at tt, 8 elsewhere | 0.619 | 0.609 | 0.499 | 0.541 |
-| TIA phase margin, worst of 0 and 70 C (degrees) | at least 60 | 65.8 | 67.0 | 67.0 | 64.6 |
-| recorded peak of a 0.3 mA pulse, model against transistors (%) | at most 2 | 0.53 | 0.89 | 1.79 | 1.01 |
-| controller bench failures, unknown outputs after reset | 0 | 0, 0 | | | |
-| controller routing violations, worst setup and hold slack (ns) | 0, at least 0 | 0, 0.483, 0.110 | | | |
-| model SNDR, 50 MHz tone (dB, stretch) | at least 42 | 46.9 | 41.2 | 41.8 | 42.7 |
-| pedestal spread, worst of 20 mismatch samples (mV, stretch) | at most 4 | 1.90 | | | |
-| held value after 1 us against 100 us of idle (mV) | at most 1 | 0.0004 | 0.0001 | 0.0007 | 0.0044 |
-| line against its idle level one read-clock period after deselection (mV) | at most 1 | 0.0003 | 0.0001 | 0.0007 | 0.0028 |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Least margin |
+|---|---|---|---|---|---|---|
+| bandwidth, sensor current to cell capacitor (MHz) | at least 250 | 395.6 | 304.5 | 279.4 | 414.6 | 29.4 |
+| held-sample INL, 0 to 0.35 mA (%) | at most 1.0 | 0.181 | 0.622 | 0.848 | 0.090 | 0.152 |
+| noise per sample at 70 C, .noise plus kT/C (mV) | at most 0.6 | 0.302 | 0.281 | 0.281 | 0.335 | 0.265 |
+| droop over a 4.125 us readout and 4.2 us idle (mV) | at most 5 | | | | 3.07 | 1.93 |
+| droop, the extracted array alone (mV) | at most 5 | | | | 3.05 | 1.95 |
+| sampling instants against a 500 ps grid, worst of 20 mismatch samples (ps rms) | at most 10 | 4.05 | 6.19 | 6.07 | 2.97 | 3.81 |
+| trigger delay at 10 mV overdrive, through the TIA (ns) | at most 1.2 | 0.898 | 0.961 | 1.058 | 0.877 | 0.142 |
+| trigger delay at 10 mV past each sample's own trip point, worst of 20 mismatch samples (ns) | at most 1.2 | 0.959 | 1.019 | 1.107 | 0.938 | 0.093 |
+| comparator offset, worst of 20 mismatch samples (mV, own row) | at most 10 | 6.11 | 4.91 | 5.97 | 7.78 | 2.22 |
+| supply power while sampling (mW) | at most 12 | 6.79 | | | | 5.21 |
+| record error, whole channel (mV) | at most 4 at tt, 8 elsewhere | 0.643 | 0.613 | 0.476 | 0.590 | 3.36 |
+| TIA phase margin, worst of 0 and 70 C (degrees) | at least 60 | 65.6 | 66.7 | 66.7 | 64.3 | 4.3 |
+| recorded peak of a 0.3 mA pulse, model against transistors (%) | at most 2 | 0.57 | 0.93 | 1.81 | 1.04 | 0.20 |
+| controller bench failures, unknown outputs after reset | 0 | 0, 0 | | | | |
+| controller routing violations, worst setup and hold slack (ns) | 0, at least 0 | 0, 0.483, 0.110 | | | | 0.110 |
+| model SNDR, 50 MHz tone (dB, stretch) | at least 42 | 46.9 | 41.2 | 41.8 | 42.7 | -0.8 |
+| pedestal spread, worst of 20 mismatch samples (mV, stretch) | at most 4 | 1.89 | | | | 2.11 |
+| held value after 1 us against 100 us of idle (mV, own row) | at most 1 | 0.0004 | 0.0001 | 0.0007 | 0.0044 | 0.996 |
+| line against its idle level one read-clock period after deselection (mV, own row) | at most 1 | 0.0010 | 0.0052 | 0.0175 | 0.0072 | 0.983 |
+
+The comparator was redesigned for its offset under mismatch: it was 8.7 to
+14.2 mV rms over the corners, and is now 2.9 to 3.9 mV rms. It costs 0.16 ns
+of trigger delay at ss_hot, 0.29 mW, and 59 to 64 fF on tia_out instead of
+32 to 34 fF (design notes, comparator offset). The INL row moved from 0.500
+to 0.848% at ss_hot because the linearity bench now starts the 31 unused
+cells' held nodes at trk's rest level, as in a recorder idling on its
+baseline, where before they sat wherever the operating point left them
+(design notes, operating points). It is the thinnest margin of the channel.
 
 The array's configuration passed DRC (kit deck, 0 errors), LVS (match) and
 its droop row. The held-value and line rows are the project's own, from the
@@ -73,26 +85,49 @@ The plot shows one 0.3 mA pulse at tt (`make typical`, an earlier run on the
 schematic array): the array input trk and the 31 read-out samples, each
 referred to its capacitor through the fitted offset and gain.
 
-CI ran in 69 minutes on 8 cores, against an aim of 30 minutes and a cap of
-45. The wall time of one run, on one thread with every core busy, was:
+CI ran in 38.6 minutes on 8 cores (`.ci/run`, wall time 2319 s) and took
+244.8 CPU-minutes of user time (14687 s). Two single-thread simulations
+outside CI shared the machine for its first 15 minutes, so both figures lean
+high. The channel's configuration took 32.2 minutes for its rows and 5.7
+minutes for its planted faults, and the array's ran beside it. Each run is
+one thread; its time below is from its start to its last file, so it holds
+the run's CPU time and any wait for a core, and the sum (278 minutes) exceeds
+the user time.
 
-| Bench | Runs | Run time | CPU minutes |
+| Bench | Runs | Time of one run | Minutes, all runs |
 |---|---|---|---|
-| strobes | 80 (20 samples at 4 corners) | 98 to 163 s | 171 |
-| pedestals | 20 | 282 to 332 s | 103 |
-| channel | 4 | 620 to 827 s | 48 |
-| model | 4 | 511 to 636 s | 39 |
-| array_idle | 4 | 321 to 345 s | 22 |
-| linearity | 4 | 201 to 338 s | 17 |
-| trigger | 4 | 189 to 382 s | 16 |
-| power | 1 | 501 s | 8 |
-| flow | 1 | 299 s (two threads) | 5 |
-| loop | 8 | 5 to 116 s | 5 |
-| droop | 1 | 119 s | 2 |
-| track_ac, noise | 4 each | 3 to 31 s | 2 |
-| controller | 1 | 15 s | 0.3 |
-| planted faults, channel configuration | model bench at 4 corners, controller bench | 528 s in all | |
-| array configuration | DRC, LVS, extraction, droop, two faults | 17 s, 5 s, 5 s, 94 s, 108 s | |
+| strobes | 80 (20 samples at 4 corners) | 64 to 146 s | 132.1 |
+| pedestals | 20 | 108 to 146 s | 41.5 |
+| model | 4 | 332 to 447 s | 26.3 |
+| channel | 4 | 324 to 417 s | 24.5 |
+| trigger | 4 | 29 to 142 s | 4.1 |
+| power | 1 | 225 s | 3.8 |
+| linearity | 4 | 46 to 60 s | 3.6 |
+| loop | 8 | 3 to 82 s | 3.6 |
+| flow | 1 | 191 s (two threads) | 3.2 |
+| trigger_mismatch | 80 (20 samples at 4 corners) | 2 to 3 s | 3.1 |
+| droop | 1 | 127 s | 2.1 |
+| track_ac, noise | 4 each | 3 to 28 s | 1.6 |
+| array_idle | 4 | 16 to 25 s | 1.2 |
+| controller | 1 | 8 s | 0.1 |
+| planted faults, channel configuration | model bench at 4 corners beside the controller bench | 341 s | about 23 |
+| array configuration | DRC, LVS, extraction, droop, two faults | 17 s, 3 s, 3 s, 120 s, 118 s | about 4.5 |
+| all | | | about 278 |
+
+### How the runs are scheduled
+
+`signoff run` lists the simulations that its rows need in the order of the
+`[[spec]]` rows, the locked file's first and the project's own after them,
+each row's corners in turn with their mismatch samples. A pool with one
+worker per core takes them first come, first served, and the planted faults
+run after every other check, each in a copy of the project with half the
+cores. The order is therefore the locked file's: the 80 strobes runs come
+fifth, and the long channel, model and pedestals runs start only after them
+and the 80 trigger_mismatch runs. The project cannot reorder locked rows, so
+it shortens the long runs instead (see the design notes, run time of the
+benches), and `make signoff` runs the array's configuration beside the
+channel's, where its mostly single-threaded checks fill cores that would
+otherwise idle.
 
 ## Getting started
 
@@ -196,6 +231,7 @@ signoff sim signoff/hansamp.toml track_ac --corner ss_hot
 | loop | stability | the TIA's return ratio from a two-port taken at in and tia_out |
 | devices | none | thresholds against length, switch on-resistance and off-current, follower gate current |
 | clkring | none | hold against a running clock, stop and reset of the ring |
+| track_memory | none | a cell's memory, after one 1 ns window, of the level it held one ring turn before |
 | offset_budget (command) | none | the comparator's offset, device by device and stage by stage, from one-sigma shifts of each of the kit's mismatch draws |
 | array_idle | idle_shift, line_recovery (own rows) | one held value read after 1 us and 100 us of idle, and the line's return to its idle level |
 | pedestals | pedestal_spread (stretch) | a constant 0.175 mA sampled by the running ring, stopped, and all cells read at 8 MHz; rms of the 31 record cells about their mean |
