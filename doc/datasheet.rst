@@ -336,7 +336,7 @@ corner, the worst is given. n/a marks a corner at which the row is not
 judged, and the row's note gives the reason. The least margin is the
 distance of the worst figure to its limit, and a stretch row gates nothing.
 The table and the plots below were made by ``make datasheet`` from the CI
-run (``.ci/run``) of commit 64f03c4 on a clean clone, on 2026-12-20.
+run (``.ci/run``) of commit 8e65ab6 on a clean clone, on 2026-12-20.
 
 .. include:: datasheet_figures.rst
 
@@ -406,7 +406,7 @@ Threshold
    with the threshold 20 mV above rest. The comparator is not calibrated. Its
    input offset under mismatch is 2.9 to 3.9 mV rms over the corners and at
    most 7.8 mV in the 80 samples of the sign-off, and its hysteresis is 1.3
-   to 2.0 mV (``trigger_mismatch``, schematic, CI run of 64f03c4), so a
+   to 2.0 mV (``trigger_mismatch``, schematic, CI run of 8e65ab6), so a
    threshold 20 mV above rest neither fires on the baseline nor trips more
    than 10 mV from where it is set. Set vth 20 mV above the rest level. A
    setting less than

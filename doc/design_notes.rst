@@ -505,3 +505,6 @@ stays on gear; the pulse run's own integration error is therefore a few
 tenths of a percent. KLU alone saves nothing in channel and power: the
 trapezoids take the fewer timepoints (8828 to 6262 at tt in channel). The
 strobes bench is unchanged (see Tolerance of the sampling-instant bench).
+With these cuts and the new comparator bench, the whole CI took 232
+CPU-minutes of user time and 33.5 minutes on 8 cores (CI run of 8e65ab6),
+against 347 CPU-minutes and 69 minutes before.

@@ -27,7 +27,8 @@ strobes), carried to 1.2 V sg13_lv devices. The channel runs from 1.08 to
 ## Results
 
 The figures below come from `.ci/run` (`make test`) on a clean clone of
-commit 64f03c4 with an empty HOME, on 2026-12-20. Both configurations ended
+commit 8e65ab6 with an empty HOME, on 2026-12-20 (an earlier run of 64f03c4
+gave the same figures to the last digit). Both configurations ended
 in SIGNOFF PASS, with all four planted faults caught. The array is the
 extracted layout in every row that holds it (`signoff/hansamp.toml` gives it
 its layout key), and every other block is its schematic, so each transistor
@@ -85,34 +86,32 @@ The plot shows one 0.3 mA pulse at tt (`make typical`, an earlier run on the
 schematic array): the array input trk and the 31 read-out samples, each
 referred to its capacitor through the fitted offset and gain.
 
-CI ran in 38.6 minutes on 8 cores (`.ci/run`, wall time 2319 s) and took
-244.8 CPU-minutes of user time (14687 s). Two single-thread simulations
-outside CI shared the machine for its first 15 minutes, so both figures lean
-high. The channel's configuration took 32.2 minutes for its rows and 5.7
-minutes for its planted faults, and the array's ran beside it. Each run is
-one thread; its time below is from its start to its last file, so it holds
-the run's CPU time and any wait for a core, and the sum (278 minutes) exceeds
-the user time.
+CI ran in 33.5 minutes on 8 cores (`.ci/run` of 8e65ab6, wall time 2009 s)
+and took 232.4 CPU-minutes of user time (13945 s). The channel's
+configuration took 27.4 minutes for its rows and 5.5 minutes for its planted
+faults, and the array's ran beside it. Each run is one thread. Its time below
+runs from its start to its last file, so it holds the run's CPU time and any
+wait for a core.
 
 | Bench | Runs | Time of one run | Minutes, all runs |
 |---|---|---|---|
-| strobes | 80 (20 samples at 4 corners) | 64 to 146 s | 132.1 |
-| pedestals | 20 | 108 to 146 s | 41.5 |
-| model | 4 | 332 to 447 s | 26.3 |
-| channel | 4 | 324 to 417 s | 24.5 |
-| trigger | 4 | 29 to 142 s | 4.1 |
-| power | 1 | 225 s | 3.8 |
-| linearity | 4 | 46 to 60 s | 3.6 |
-| loop | 8 | 3 to 82 s | 3.6 |
-| flow | 1 | 191 s (two threads) | 3.2 |
-| trigger_mismatch | 80 (20 samples at 4 corners) | 2 to 3 s | 3.1 |
-| droop | 1 | 127 s | 2.1 |
-| track_ac, noise | 4 each | 3 to 28 s | 1.6 |
-| array_idle | 4 | 16 to 25 s | 1.2 |
-| controller | 1 | 8 s | 0.1 |
-| planted faults, channel configuration | model bench at 4 corners beside the controller bench | 341 s | about 23 |
-| array configuration | DRC, LVS, extraction, droop, two faults | 17 s, 3 s, 3 s, 120 s, 118 s | about 4.5 |
-| all | | | about 278 |
+| strobes | 80 (20 samples at 4 corners) | 61 to 107 s | 108.5 |
+| pedestals | 20 | 108 to 137 s | 42.2 |
+| model | 4 | 257 to 338 s | 20.6 |
+| channel | 4 | 257 to 343 s | 19.8 |
+| trigger | 4 | 22 to 143 s | 3.8 |
+| loop | 8 | 3 to 80 s | 3.5 |
+| trigger_mismatch | 80 (20 samples at 4 corners) | 2 to 3 s | 3.4 |
+| power | 1 | 201 s | 3.4 |
+| flow | 1 | 162 s (two threads) | 2.7 |
+| linearity | 4 | 33 to 36 s | 2.3 |
+| array_idle | 4 | 14 to 32 s | 1.3 |
+| droop | 1 | 63 s | 1.0 |
+| track_ac, noise | 4 each | 2 to 18 s | 1.0 |
+| controller | 1 | 6 s | 0.1 |
+| planted faults, channel configuration | model bench at 4 corners beside the controller bench | 330 s | about 21 |
+| array configuration | DRC, LVS, extraction, droop, two faults | 11 s, 3 s, 3 s, 66 s, 92 s | about 3 |
+| all | | | about 238 |
 
 ### How the runs are scheduled
 
