@@ -88,7 +88,8 @@ let half = supply/2
 set half = "$&half"
 
 * ramp from rest to 50 mV past the threshold and back, 0.2 mV/ns
-* The mean of the two trip points cancels most of the comparator's delay on the ramp.
+* The mean of the two trip points cancels most of the comparator's delay on the ramp, but the
+* hysteresis keeps it: it reads about 0.2 mV wider than on the trigger bench's 0.05 mV/ns ramp.
 alterparam low = $restlevel
 alterparam ramp = 0.07
 reset

@@ -8,8 +8,8 @@ xbias ib_cmp ib_cmp vss vss sg13_lv_nmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2
 xbref vbp ib_cmp vss vss sg13_lv_nmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
 * PMOS reference in 8 um fingers, the unit of every tail
 xpref vbp vbp vdd vdd sg13_lv_pmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* wire estimate, bias rail to six tails
-cw_vbp vbp vss 5f
+* wire estimate, bias rail to the reference and seven current sources
+cw_vbp vbp vss 8f
 
 * level-shifting followers
 * An NMOS pair at the 0.50 V rest level has no headroom at ss_cold, so both inputs are
@@ -27,14 +27,15 @@ cw_inp inp vss 5f
 cw_vth vth vss 5f
 
 * input stage, PMOS pair on rppd loads with bleed sinks
-* The kit's 2 nm length mismatch is absolute, so at 0.13 um it gave 3.7 mV a device, more than
-* the threshold mismatch. 0.3 um cuts it to 0.9 mV, and 32 um by 0.3 um gives 0.9 mV of threshold.
+* The kit's 2 nm length mismatch is absolute, so at 0.13 um it gave 3.7 mV a device at the input,
+* more than the threshold mismatch. At 32 um by 0.3 um the length term is 0.7 mV and the threshold
+* term 1.0 mV a device at the input (offset_budget, tt).
 * The sinks take two thirds of the pair current, so 3.7 kOhm loads hold the outputs near 0.19 V
-* with a gain near 3, and every later stage counts three times less at the input.
+* with a gain of 3.3 to 4.2, and every later stage counts that much less at the input.
 xt1 t1 vbp vdd vdd sg13_lv_pmos w=48u l=0.3u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
 xa1 n1 lsp t1 vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 xb1 p1 lsn t1 vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-* 100 uA bleed each; 1 um, in strong inversion, so their mismatch counts 0.8 mV at the input
+* 100 uA bleed each; 1 um, in strong inversion, so each counts 0.9 mV at the input
 xka n1 vbk vss vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xkb p1 vbk vss vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xra1 n1 vss vss rppd w=1u l=14.4u
@@ -44,8 +45,8 @@ xrb1 p1 vss vss rppd w=1u l=14.4u
 xpk vbk vbp vdd vdd sg13_lv_pmos w=16u l=0.3u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 xkd vbk vbk vss vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
-* stage 2, half its current bled, gain near 2.5
-* 0.2 um keeps the length mismatch near 0.6 mV a device, divided by the first stage's gain
+* stage 2, half its current bled, gain of 2.2 to 2.5
+* 0.2 um holds its length term to 0.4 mV a device at the input
 xt2 t2 vbp vdd vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 xa2 n2 p1 t2 vdd sg13_lv_pmos w=10u l=0.2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xb2 p2 n1 t2 vdd sg13_lv_pmos w=10u l=0.2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
@@ -68,8 +69,8 @@ xb5 o5 n3 t5 vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * 4 um by 0.18 um mirror holds o5 low enough at balance for xb5 to stay saturated
 xmd md md vss vss sg13_lv_nmos w=4u l=0.18u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmo o5 md vss vss sg13_lv_nmos w=4u l=0.18u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* Steers about 1.6 uA into p3 while trig is high and into n3 while it is low, for 1.3 to
-* 1.9 mV of hysteresis at the input.
+* Steers about 1.6 uA into p3 while trig is high and into n3 while it is low, for about
+* 1.2 mV of hysteresis at the input at tt.
 xhs hs vbp vdd vdd sg13_lv_pmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xhp p3 o7 hs vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xhn n3 trig hs vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -403,17 +403,18 @@ Threshold
    temperature (0.35 to 0.45 V), so you must derive vth from it rather than
    from a fixed reference. The channel bench sets vth 30 mV above tia_out
    filtered over 1 us, through 1 kOhm, and the trigger delay row is measured
-   with the threshold 20 mV above rest. The comparator is not calibrated. Its
-   input offset under mismatch is 2.9 to 3.9 mV rms over the corners and at
-   most 7.8 mV in the 80 samples of the sign-off, and its hysteresis is 1.3
-   to 2.0 mV (``trigger_mismatch``, schematic, CI run of 8e65ab6), so a
-   threshold 20 mV above rest neither fires on the baseline nor trips more
-   than 10 mV from where it is set. Set vth 20 mV above the rest level. A
-   setting less than
-   about 12 mV above rest (three times the offset's rms) can fire on the
-   baseline in some channels, and a setting far above it delays the trigger
-   along the pulse's leading edge. The comparator loads tia_out with 59 to
-   64 fF from 100 to 500 MHz.
+   with the threshold 20 mV above rest. The comparator is not calibrated.
+   Its input offset under mismatch is 2.9 to 3.9 mV rms over the corners
+   and at most 7.8 mV in the 80 samples of the sign-off (``trigger_mismatch``,
+   schematic, CI run of 8e65ab6). Its hysteresis is 1.1 to 1.6 mV over the
+   corners without mismatch (``trigger``), and 1.3 to 2.0 mV under mismatch
+   on the faster ramp of ``trigger_mismatch``, which reads about 0.2 mV wide.
+   A threshold 20 mV above rest therefore neither fires on the baseline nor
+   trips more than 10 mV from where it is set. Set vth 20 mV above the rest
+   level. A setting less than about 12 mV above rest (three times the
+   offset's rms) can fire on the baseline in some channels, and a setting
+   far above it delays the trigger along the pulse's leading edge. The
+   comparator loads tia_out with 59 to 64 fF from 100 to 500 MHz.
 
 Layout
    The drawn array is a row of 288.6 um by 38.6 um with 34 columns at a

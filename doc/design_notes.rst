@@ -232,7 +232,13 @@ leaving them anywhere from 0.33 to 0.52 V at tt, the INL read 0.067%; started
 at 0.1 V it reads 0.181%, and at 0.326 and 0.5 V 0.101 and 0.065% (runs of
 the bench at tt). The bench therefore starts the 31 unused held nodes at
 0.1 V, trk's rest level (0.108 V at tt, 0.096 V at ss_cold), which is what
-they hold while a recorder idles on its baseline.
+they hold while a recorder idles on its baseline. The INL then reads 0.848%
+at ss_hot (CI run of 8e65ab6). The cause is settling, not a static error.
+With their held nodes at the baseline, the unselected followers invert as
+the line rises to a high read level and load it, so the top reads are not
+settled 110 ns after selection. The same deck read 990 ns after selection
+gives 0.294% at ss_hot (one run outside CI). The readout's line source is
+therefore the place to buy back INL margin.
 
 Track-window memory
 -------------------

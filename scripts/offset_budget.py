@@ -14,8 +14,7 @@ model_bench.LOG_PREFIX = "offset budget"
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "offset" / "trip.sp"
 
-# TIA rest level at each corner (trigger_mismatch's table); vth sits 20 mV above it
-REST = {"tt": 0.4024, "ss_cold": 0.4517, "ss_hot": 0.4297, "ff_hot": 0.3494}
+MISMATCH_DECK = ROOT / "benches" / "trigger_mismatch.sp"
 
 # one sigma of the kit's mismatch draws for each device
 THRESHOLD_MV_UM = {"nmos": 3.9, "pmos": 2.2}
@@ -91,6 +90,14 @@ def shifted(subckt, index, what, step):
     return "\n".join(lines)
 
 
+def rest_levels(deck_text):
+    """The TIA rest level at each corner, from the table that heads trigger_mismatch's deck."""
+    rows = re.findall(r"^\*\s+(tt|ss_cold|ss_hot|ff_hot)\s+([\d.]+)\s+\d+\s+\d+\s+\d+\s*$", deck_text, re.M)
+    if len(rows) != 4 or len({corner for corner, _ in rows}) != 4:
+        raise BenchError("trigger_mismatch's table of the TIA at four corners was not found")
+    return {corner: float(level) for corner, level in rows}
+
+
 def read_trip(text):
     match = re.search(r"^trip\s*=\s*(\S+)", text, re.M)
     if not match:
@@ -129,9 +136,11 @@ def main():
         raise BenchError(f"run under signoff: {', '.join(missing)} not set")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, corner = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_CORNER"]
-    if corner not in REST:
+    rest = rest_levels(MISMATCH_DECK.read_text())
+    if corner not in rest:
         raise BenchError(f"no TIA rest level for corner {corner}")
-    threshold = REST[corner] + 0.02
+    # vth 20 mV above the TIA's rest, as in trigger_mismatch
+    threshold = rest[corner] + 0.02
     netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     base = hold_hysteresis_low(subcircuit(netlist_text))
     found = devices(base)

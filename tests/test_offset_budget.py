@@ -87,3 +87,17 @@ def test_subcircuit_missing():
     print("a netlist without the comparator fails")
     with pytest.raises(BenchError):
         offset_budget.subcircuit(".subckt hansamp_tia a b\n.ends hansamp_tia\n")
+
+
+def test_rest_levels_from_the_mismatch_deck():
+    print("the rest levels come from trigger_mismatch's table, and a short table fails")
+    table = """*   corner    rest (V)  |Zout| peak (Ohm)  f3dB (MHz)  tau (ps)
+*   tt        0.4024    322                472         337
+*   ss_cold   0.4517    332                452         352
+*   ss_hot    0.4297    361                408         390
+*   ff_hot    0.3494    316                476         334
+"""
+    assert offset_budget.rest_levels(table) == {"tt": 0.4024, "ss_cold": 0.4517, "ss_hot": 0.4297, "ff_hot": 0.3494}
+    assert offset_budget.rest_levels(offset_budget.MISMATCH_DECK.read_text())["ff_hot"] == pytest.approx(0.3494)
+    with pytest.raises(BenchError):
+        offset_budget.rest_levels(table.replace("*   ss_hot    0.4297    361                408         390\n", ""))

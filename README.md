@@ -69,7 +69,10 @@ of trigger delay at ss_hot, 0.29 mW, and 59 to 64 fF on tia_out instead of
 to 0.848% at ss_hot because the linearity bench now starts the 31 unused
 cells' held nodes at trk's rest level, as in a recorder idling on its
 baseline, where before they sat wherever the operating point left them
-(design notes, operating points). It is the thinnest margin of the channel.
+(design notes, operating points). It is the thinnest margin of the channel,
+and it is readout settling: the followers of baseline cells load the line at
+high read levels, and read 990 ns after selection the same deck gives 0.294%
+at ss_hot.
 
 The array's configuration passed DRC (kit deck, 0 errors), LVS (match) and
 its droop row. The held-value and line rows are the project's own, from the
