@@ -336,7 +336,7 @@ corner, the worst is given. n/a marks a corner at which the row is not
 judged, and the row's note gives the reason. The least margin is the
 distance of the worst figure to its limit, and a stretch row gates nothing.
 The table and the plots below were made by ``make datasheet`` from the CI
-run (``.ci/run``) of commit 8e65ab6 on a clean clone, on 2026-12-20.
+run (``.ci/run``) of commit dcd0474 on a clean clone, on 2026-12-21.
 
 .. include:: datasheet_figures.rst
 
@@ -406,7 +406,7 @@ Threshold
    with the threshold 20 mV above rest. The comparator is not calibrated.
    Its input offset under mismatch is 2.9 to 3.9 mV rms over the corners
    and at most 7.8 mV in the 80 samples of the sign-off (``trigger_mismatch``,
-   schematic, CI run of 8e65ab6). Its hysteresis is 1.1 to 1.6 mV over the
+   schematic, CI run of dcd0474). Its hysteresis is 1.1 to 1.6 mV over the
    corners without mismatch (``trigger``), and 1.3 to 2.0 mV under mismatch
    on the faster ramp of ``trigger_mismatch``, which reads about 0.2 mV wide.
    A threshold 20 mV above rest therefore neither fires on the baseline nor

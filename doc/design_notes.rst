@@ -233,7 +233,7 @@ at 0.1 V it reads 0.181%, and at 0.326 and 0.5 V 0.101 and 0.065% (runs of
 the bench at tt). The bench therefore starts the 31 unused held nodes at
 0.1 V, trk's rest level (0.108 V at tt, 0.096 V at ss_cold), which is what
 they hold while a recorder idles on its baseline. The INL then reads 0.848%
-at ss_hot (CI run of 8e65ab6). The cause is settling, not a static error.
+at ss_hot (CI run of dcd0474). The cause is settling, not a static error.
 With their held nodes at the baseline, the unselected followers invert as
 the line rises to a high read level and load it, so the top reads are not
 settled 110 ns after selection. The same deck read 990 ns after selection
@@ -511,6 +511,6 @@ stays on gear; the pulse run's own integration error is therefore a few
 tenths of a percent. KLU alone saves nothing in channel and power: the
 trapezoids take the fewer timepoints (8828 to 6262 at tt in channel). The
 strobes bench is unchanged (see Tolerance of the sampling-instant bench).
-With these cuts and the new comparator bench, the whole CI took 232
-CPU-minutes of user time and 33.5 minutes on 8 cores (CI run of 8e65ab6),
+With these cuts and the new comparator bench, the whole CI took 242
+CPU-minutes of user time and 35 minutes on 8 cores (CI run of dcd0474),
 against 347 CPU-minutes and 69 minutes before.

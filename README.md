@@ -27,8 +27,7 @@ strobes), carried to 1.2 V sg13_lv devices. The channel runs from 1.08 to
 ## Results
 
 The figures below come from `.ci/run` (`make test`) on a clean clone of
-commit 8e65ab6 with an empty HOME, on 2026-12-20 (an earlier run of 64f03c4
-gave the same figures to the last digit). Both configurations ended
+commit dcd0474 with an empty HOME, on 2026-12-21. Both configurations ended
 in SIGNOFF PASS, with all four planted faults caught. The array is the
 extracted layout in every row that holds it (`signoff/hansamp.toml` gives it
 its layout key), and every other block is its schematic, so each transistor
@@ -52,9 +51,9 @@ has the same table with margins, made by `make datasheet` from that run.
 | trigger delay at 10 mV past each sample's own trip point, worst of 20 mismatch samples (ns) | at most 1.2 | 0.959 | 1.019 | 1.107 | 0.938 | 0.093 |
 | comparator offset, worst of 20 mismatch samples (mV, own row) | at most 10 | 6.11 | 4.91 | 5.97 | 7.78 | 2.22 |
 | supply power while sampling (mW) | at most 12 | 6.79 | | | | 5.21 |
-| record error, whole channel (mV) | at most 4 at tt, 8 elsewhere | 0.643 | 0.613 | 0.476 | 0.590 | 3.36 |
+| record error, whole channel (mV) | at most 4 at tt, 8 elsewhere | 0.643 | 0.613 | 0.477 | 0.590 | 3.36 |
 | TIA phase margin, worst of 0 and 70 C (degrees) | at least 60 | 65.6 | 66.7 | 66.7 | 64.3 | 4.3 |
-| recorded peak of a 0.3 mA pulse, model against transistors (%) | at most 2 | 0.57 | 0.93 | 1.81 | 1.04 | 0.20 |
+| recorded peak of a 0.3 mA pulse, model against transistors (%) | at most 2 | 0.57 | 0.93 | 1.80 | 1.04 | 0.20 |
 | controller bench failures, unknown outputs after reset | 0 | 0, 0 | | | | |
 | controller routing violations, worst setup and hold slack (ns) | 0, at least 0 | 0, 0.483, 0.110 | | | | 0.110 |
 | model SNDR, 50 MHz tone (dB, stretch) | at least 42 | 46.9 | 41.2 | 41.8 | 42.7 | -0.8 |
@@ -89,32 +88,33 @@ The plot shows one 0.3 mA pulse at tt (`make typical`, an earlier run on the
 schematic array): the array input trk and the 31 read-out samples, each
 referred to its capacitor through the fitted offset and gain.
 
-CI ran in 33.5 minutes on 8 cores (`.ci/run` of 8e65ab6, wall time 2009 s)
-and took 232.4 CPU-minutes of user time (13945 s). The channel's
-configuration took 27.4 minutes for its rows and 5.5 minutes for its planted
-faults, and the array's ran beside it. Each run is one thread. Its time below
-runs from its start to its last file, so it holds the run's CPU time and any
-wait for a core.
+CI ran in 35.0 minutes on 8 cores (`.ci/run` of dcd0474 under
+`/usr/bin/time -v`, wall time 2102 s) and took 242.0 CPU-minutes of user
+time (14522 s, with 69 s of system time). The channel's configuration took
+28.3 minutes for its rows and 6.0 minutes for its planted faults, and the
+array's ran beside it. Each run is one thread. Its time below runs from its
+start to its last file, so it holds the run's CPU time and any wait for a
+core. On a 2-core machine the same user time would take about two hours.
 
 | Bench | Runs | Time of one run | Minutes, all runs |
 |---|---|---|---|
-| strobes | 80 (20 samples at 4 corners) | 61 to 107 s | 108.5 |
-| pedestals | 20 | 108 to 137 s | 42.2 |
-| model | 4 | 257 to 338 s | 20.6 |
-| channel | 4 | 257 to 343 s | 19.8 |
-| trigger | 4 | 22 to 143 s | 3.8 |
-| loop | 8 | 3 to 80 s | 3.5 |
-| trigger_mismatch | 80 (20 samples at 4 corners) | 2 to 3 s | 3.4 |
-| power | 1 | 201 s | 3.4 |
-| flow | 1 | 162 s (two threads) | 2.7 |
-| linearity | 4 | 33 to 36 s | 2.3 |
-| array_idle | 4 | 14 to 32 s | 1.3 |
-| droop | 1 | 63 s | 1.0 |
-| track_ac, noise | 4 each | 2 to 18 s | 1.0 |
-| controller | 1 | 6 s | 0.1 |
-| planted faults, channel configuration | model bench at 4 corners beside the controller bench | 330 s | about 21 |
-| array configuration | DRC, LVS, extraction, droop, two faults | 11 s, 3 s, 3 s, 66 s, 92 s | about 3 |
-| all | | | about 238 |
+| strobes | 80 (20 samples at 4 corners) | 56 to 118 s | 114.0 |
+| pedestals | 20 | 107 to 148 s | 43.2 |
+| model | 4 | 278 to 361 s | 22.0 |
+| channel | 4 | 283 to 373 s | 21.3 |
+| power | 1 | 202 s | 3.4 |
+| loop | 8 | 3 to 70 s | 3.0 |
+| trigger | 4 | 23 to 97 s | 3.0 |
+| linearity | 4 | 37 to 43 s | 2.7 |
+| flow | 1 | 151 s (two threads) | 2.5 |
+| trigger_mismatch | 80 (20 samples at 4 corners) | 1 to 3 s | 2.4 |
+| array_idle | 4 | 14 to 27 s | 1.3 |
+| droop | 1 | 75 s | 1.3 |
+| track_ac, noise | 4 each | 3 to 23 s | 1.1 |
+| controller | 1 | 7 s | 0.1 |
+| planted faults, channel configuration | model bench at 4 corners beside the controller bench | 357 s | about 22 |
+| array configuration | DRC, LVS, extraction, droop, two faults | 15 s, 3 s, 3 s, 78 s, 79 s | about 3 |
+| all | | | about 246 |
 
 ### How the runs are scheduled
 
