@@ -37,15 +37,19 @@ def log(message):
 
 # ngspice runs
 
-def write_deck(folder, name, header, netlist, params=None, channel=False):
+def write_deck(folder, name, header, netlist, params=None, channel=False, label=None):
     body = (DECKS / f"{name}.sp").read_text().split("\n")
     lines = [body[0], f".include {header}", f".include {netlist}"]
     if channel:
         lines.append(f".include {ROOT / 'circuits' / 'hansamp_channel.sp'}")
     for key, value in (params or {}).items():
         lines.append(f".param {key}={value}")
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join(lines + body[1:]))
+    label = label or name
+    text = "\n".join(lines + body[1:])
+    if label != name:
+        text = text.replace(f"{name}.txt", f"{label}.txt")
+    path = folder / f"{label}.sp"
+    path.write_text(text)
     return path
 
 
@@ -413,6 +417,74 @@ def recorded_peak(reads, baseline, cells):
     return max(values[cell] for cell in cells) - values[baseline]
 
 
+# one pulse arrival, model against transistors
+
+# The bench's own arrival and three more 125 ps apart, so that the samples fall on four phases
+# of the 500 ps grid; the stop stays where it is.
+ARRIVALS = tuple(9.3e-9 + step * 125e-12 for step in range(4))
+STOP = 18.65e-9
+READ_START = 40e-9
+
+
+def pulse_agreement(binary, folder, params_path, header, netlist, params, vdd, seed, arrival, vth):
+    """Recorded peak of one 0.3 mA pulse over the oldest record cell, in the model and in the
+    transistors, both reading the baseline and the three cells around the model's peak at 8 MHz."""
+    label = f"{arrival * 1e12:.0f}ps"
+    points = pulse_points(arrival)
+
+    # Run for one ring turn and a little more, so that every cell has tracked, and place the pulse
+    # mid-record; stop 150 ps after a ck_p edge, so that hold replaces a ph2 edge.
+    full = run_model(binary, folder, params_path,
+                     record_stimulus(points, vth, STOP, list(range(CELLS)), READ_START, READ_START + 33 * SLOT),
+                     f"model_full_{label}", seed)
+    newer, baseline, around = choose_reads(full)
+    log(f"pulse at {arrival * 1e9:.3f} ns: model stop cell {newer}, baseline cell {baseline}, "
+        f"cells around the peak {around}")
+
+    reads = [baseline] + around
+    end = READ_START + (len(reads) + 0.5) * SLOT
+    model = run_model(binary, folder, params_path, record_stimulus(points, vth, STOP, reads, READ_START, end),
+                      f"model_pulse_{label}", seed)
+    slots = {f"rs{cell}": 1.0 for cell in range(CELLS)}
+    for slot, cell in enumerate(reads):
+        slots[f"rs{cell}"] = f"{READ_START + slot * SLOT:.6e}"
+    deck_params = {"tpulse": f"{arrival:.6e}", "t_stop": f"{STOP:.6e}", "t_end": f"{end:.6e}",
+                   "ncycles": int(STOP / 1e-9) + CLOCK_AFTER_STOP, "vth_level": f"{vth:.6f}",
+                   "held_start": f"{params['tia_rest_v'] - params['fol_shift_v']:.6f}", **slots}
+    run_spice(folder, write_deck(folder, "pulse", header, netlist, deck_params, channel=True,
+                                 label=f"pulse_{label}"))
+    transistor = read_table(folder / f"pulse_{label}.txt")
+    t = transistor[table_keys(transistor)[0]]
+    frozen = sum(int(transistor[f"v(q{cell})"][-1] > vdd / 2) << cell for cell in range(CELLS))
+    if stop_cell(frozen) != newer:
+        raise BenchError(f"the transistors stopped at cell {stop_cell(frozen)}, the model at cell {newer}")
+    if t[-1] < end - 1e-9:
+        raise BenchError(f"the transistor run ended at {t[-1] * 1e9:.1f} ns, before its last read")
+    transistor_reads = [(READ_START + (slot + 1) * SLOT - 5e-9, cell,
+                         float(np.interp(READ_START + (slot + 1) * SLOT - 5e-9, t, transistor["v(out)"])))
+                        for slot, cell in enumerate(reads)]
+    if [cell for _, cell, _ in model["read"]] != reads:
+        raise BenchError(f"the model read cells {[cell for _, cell, _ in model['read']]}, not {reads}")
+
+    # held values before the readout, where the transistors' sample and readout part
+    hold = crossings(t, transistor["v(xch.hold_b)"], vdd / 2, False)
+    if len(hold) != 1:
+        raise BenchError(f"hold rose {len(hold)} times in the transistor run, not once")
+    model_held = {cell: value for _, cell, value in model["sample"]}
+    print(f"pulse at {arrival * 1e9:.3f} ns")
+    for (_, cell, value), (_, _, reference) in zip(model["read"], transistor_reads):
+        held = float(np.interp(hold[0] + 1e-9, t, transistor[f"v(xch.xa.x{cell}_held)"]))
+        print(f"read cell {cell}: model {value:.5f} V, transistors {reference:.5f} V; "
+              f"held model {model_held[cell]:.5f} V, transistors {held:.5f} V")
+    peak_model = recorded_peak(model["read"], baseline, around)
+    peak_transistor = recorded_peak(transistor_reads, baseline, around)
+    error = 100 * abs(peak_model - peak_transistor) / peak_transistor
+    print(f"recorded peak: model {peak_model * 1e3:.3f} mV, transistors {peak_transistor * 1e3:.3f} mV, "
+          f"error {error:.3f}%")
+    return {"arrival": arrival, "model_mv": peak_model * 1e3, "transistor_mv": peak_transistor * 1e3,
+            "error_pct": error}
+
+
 # SNDR of a tone over many records
 
 def tone_sndr(reads_by_record, frequency):
@@ -504,51 +576,18 @@ def main():
     for name, value in params.items():
         print(f"parameter {name} {value:.6g}")
 
-    # the model's record of the pulse, every cell read
+    # the same pulse at four arrivals against the sampling grid, in the model and the transistors
     binary = build_model(folder)
-    # Run for one ring turn and a little more, so that every cell has tracked, and place the pulse
-    # mid-record; stop 150 ps after a ck_p edge, so that hold replaces a ph2 edge.
-    pulse_start, stop = 9.3e-9, 18.65e-9
     vth = rest + 0.03
-    points = pulse_points(pulse_start)
-    read_start = 40e-9
-    full = run_model(binary, folder, params_path,
-                     record_stimulus(points, vth, stop, list(range(CELLS)), read_start, read_start + 33 * SLOT),
-                     "model_full", seed)
-    newer, baseline, around = choose_reads(full)
-    log(f"model stop cell {newer}, baseline cell {baseline}, cells around the peak {around}")
-
-    # the same pulse and reads in the model and the transistors
-    reads = [baseline] + around
-    end = read_start + (len(reads) + 0.5) * SLOT
-    model = run_model(binary, folder, params_path, record_stimulus(points, vth, stop, reads, read_start, end),
-                      "model_pulse", seed)
-    slots = {f"rs{cell}": 1.0 for cell in range(CELLS)}
-    for slot, cell in enumerate(reads):
-        slots[f"rs{cell}"] = f"{read_start + slot * SLOT:.6e}"
-    deck_params = {"tpulse": f"{pulse_start:.6e}", "t_stop": f"{stop:.6e}", "t_end": f"{end:.6e}",
-                   "ncycles": int(stop / 1e-9) + CLOCK_AFTER_STOP, "vth_level": f"{vth:.6f}",
-                   "held_start": f"{rest - params['fol_shift_v']:.6f}", **slots}
-    run_spice(folder, write_deck(folder, "pulse", header, netlist, deck_params, channel=True))
-    transistor = read_table(folder / "pulse.txt")
-    t = transistor[table_keys(transistor)[0]]
-    frozen = sum(int(transistor[f"v(q{cell})"][-1] > vdd / 2) << cell for cell in range(CELLS))
-    if stop_cell(frozen) != newer:
-        raise BenchError(f"the transistors stopped at cell {stop_cell(frozen)}, the model at cell {newer}")
-    if t[-1] < end - 1e-9:
-        raise BenchError(f"the transistor run ended at {t[-1] * 1e9:.1f} ns, before its last read")
-    transistor_reads = [(read_start + (slot + 1) * SLOT - 5e-9, cell,
-                         float(np.interp(read_start + (slot + 1) * SLOT - 5e-9, t, transistor["v(out)"])))
-                        for slot, cell in enumerate(reads)]
-    if [cell for _, cell, _ in model["read"]] != reads:
-        raise BenchError(f"the model read cells {[cell for _, cell, _ in model['read']]}, not {reads}")
-    peak_model = recorded_peak(model["read"], baseline, around)
-    peak_transistor = recorded_peak(transistor_reads, baseline, around)
-    for (_, cell, value), (_, _, reference) in zip(model["read"], transistor_reads):
-        print(f"read cell {cell}: model {value:.5f} V, transistors {reference:.5f} V")
-    print(f"peak_model_mv = {peak_model * 1e3:.3f}")
-    print(f"peak_transistor_mv = {peak_transistor * 1e3:.3f}")
-    print(f"peak_error_pct = {100 * abs(peak_model - peak_transistor) / peak_transistor:.3f}")
+    agreements = []
+    for arrival in ARRIVALS:
+        agreements.append(pulse_agreement(binary, folder, params_path, header, netlist, params, vdd,
+                                          seed, arrival, vth))
+    worst = max(agreements, key=lambda each: each["error_pct"])
+    print(f"worst_arrival_ns = {worst['arrival'] * 1e9:.3f}")
+    print(f"peak_model_mv = {worst['model_mv']:.3f}")
+    print(f"peak_transistor_mv = {worst['transistor_mv']:.3f}")
+    print(f"peak_error_pct = {worst['error_pct']:.3f}")
 
     # SNDR of a 50 MHz tone over records that stop at every cell and phase
     print(f"sndr_db = {sndr_run(binary, folder, params_path, vth, seed):.2f}")

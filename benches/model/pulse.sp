@@ -174,8 +174,10 @@ ctrig trig 0 5f
 set wr_vecnames
 set wr_singlescale
 save v(out) v(xch.hold_b) v(xch.trk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
+save v(xch.xa.x0_held) v(xch.xa.x1_held) v(xch.xa.x2_held) v(xch.xa.x3_held) v(xch.xa.x4_held) v(xch.xa.x5_held) v(xch.xa.x6_held) v(xch.xa.x7_held) v(xch.xa.x8_held) v(xch.xa.x9_held) v(xch.xa.x10_held) v(xch.xa.x11_held) v(xch.xa.x12_held) v(xch.xa.x13_held) v(xch.xa.x14_held) v(xch.xa.x15_held) v(xch.xa.x16_held) v(xch.xa.x17_held) v(xch.xa.x18_held) v(xch.xa.x19_held) v(xch.xa.x20_held) v(xch.xa.x21_held) v(xch.xa.x22_held) v(xch.xa.x23_held) v(xch.xa.x24_held) v(xch.xa.x25_held) v(xch.xa.x26_held) v(xch.xa.x27_held) v(xch.xa.x28_held) v(xch.xa.x29_held) v(xch.xa.x30_held) v(xch.xa.x31_held)
 tran 50p $&t_end 0 20n
 wrdata pulse.txt v(out) v(xch.hold_b) v(xch.trk)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
++ v(xch.xa.x0_held) v(xch.xa.x1_held) v(xch.xa.x2_held) v(xch.xa.x3_held) v(xch.xa.x4_held) v(xch.xa.x5_held) v(xch.xa.x6_held) v(xch.xa.x7_held) v(xch.xa.x8_held) v(xch.xa.x9_held) v(xch.xa.x10_held) v(xch.xa.x11_held) v(xch.xa.x12_held) v(xch.xa.x13_held) v(xch.xa.x14_held) v(xch.xa.x15_held) v(xch.xa.x16_held) v(xch.xa.x17_held) v(xch.xa.x18_held) v(xch.xa.x19_held) v(xch.xa.x20_held) v(xch.xa.x21_held) v(xch.xa.x22_held) v(xch.xa.x23_held) v(xch.xa.x24_held) v(xch.xa.x25_held) v(xch.xa.x26_held) v(xch.xa.x27_held) v(xch.xa.x28_held) v(xch.xa.x29_held) v(xch.xa.x30_held) v(xch.xa.x31_held)
 .endc
 .end
