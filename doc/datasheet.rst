@@ -362,10 +362,10 @@ Plots
 
 .. figure:: datasheet_model.png
 
-   The real-number model against the transistors for the same 0.3 mA pulse.
-   On the left, the read-out cells (a baseline cell, then the cells around
-   the peak) at each corner. On the right, the error of the recorded peak
-   at each corner, with the limit.
+   The real-number model against the transistors for the same 0.3 mA pulse
+   at four arrivals 125 ps apart. On the left, the error of the recorded
+   peak at each arrival and corner. On the right, the worst of the four at
+   each corner, which is the row's figure, with the limit.
 
 .. figure:: hansamp_array.png
 
@@ -445,9 +445,12 @@ ring_reset, rsel) and a real sensor current and threshold, and it returns q,
 trig, tia_out and the line. It carries the TIA's transimpedance with its
 static nonlinearity, a low-frequency doublet, two complex poles and a third
 real pole, the follower's level shift, each cell's tracking pole (which
-grows with the trk level), kT/C from a seeded generator, droop, each cell's
-strobe skew, the hold instant, and the readout's gain and offset. Its ring
-and clock generator follow the netlists: the run synchronisers, one latch a
+grows with the trk level), the dip in trk as a cell closes onto it away
+from trk, the switch's pedestal and its opening ahead of the strobe instant
+(both linear in the level), kT/C from a seeded generator, droop, the
+coupling of trk into every held value, each cell's strobe skew, the hold
+instant, and the readout as a quadratic in the held value. Its ring and
+clock generator follow the netlists: the run synchronisers, one latch a
 phase edge, and hold in place of the next phase edge.
 
 The model reads its parameters from a file named by ``+model_params`` and

@@ -36,8 +36,9 @@ module hansamp_model (
     real tia_zero_hz, tia_pole_hz, tia_f3_hz;
     real fol_shift_v, fol_gain, fol_k2_per_v;
     real cell_tau_s, cell_tau_ref_v, cell_tau_slope_per_v, cell_tau_curve_per_v2;
-    real cell_cap_f, temp_k, droop_a_v_per_s, droop_b_per_s;
-    real read_gain, read_offset_v, line_idle_v;
+    real cell_cap_f, temp_k, droop_a_v_per_s, droop_b_per_s, hold_coupling, kick_gain_s, kick_tau_s;
+    real sample_ref_v, sample_ped_v, sample_ped_slope, sample_advance_s, sample_advance_slope_s_per_v;
+    real read_gain, read_offset_v, read_k2_per_v, line_idle_v;
     real strobe_delay_s, hold_delay_s, trig_delay_s, trig_hyst_v;
     real skew_s [CELLS];
     integer seed;
@@ -51,7 +52,7 @@ module hansamp_model (
 
     // front end: doublet state, two-pole output and its slope, third-pole output, and the sensor
     // current held since the last update
-    real doublet_a, filtered_a, slope_a_per_s, pole3_a, held_input_a, state_time_s, trk_v;
+    real doublet_a, filtered_a, slope_a_per_s, pole3_a, held_input_a, state_time_s, trk_v, kick_v;
     longint state_fs;
     real w0_rad_per_s, sigma_per_s, beta_sq_per_s2, beta_per_s, doublet_ratio;
     bit comparator_high, at_rest;
@@ -62,7 +63,7 @@ module hansamp_model (
     real step_s, error_to_error, slope_to_error, error_to_slope, slope_to_slope;
     real doublet_decay, pole3_decay, pole3_ramp;
 
-    // cells: capacitor voltage at cap_time_s, switch state, samples taken
+    // cells: capacitor voltage at cap_time_s and trk when it opened, switch state, samples taken
     // A tracking cell's capacitor is kept as its offset from a reference capacitor that follows
     // trk while any cell tracks. The switch's time constant depends on the trk level, which all
     // tracking cells share, so an offset decays by the time integral of 1/tau (track_log) since
@@ -70,6 +71,7 @@ module hansamp_model (
     // switch opens.
     real cap_v [CELLS];
     real cap_time_s [CELLS];
+    real cap_trk_v [CELLS];
     real cap_offset_v [CELLS];
     real cap_log [CELLS];
     real track_log;
@@ -79,9 +81,8 @@ module hansamp_model (
     int tracking_count;
     int unsigned sample_count [CELLS];
 
-    // the line of a single held cell, linear in time without droop_b
+    // a single held cell selected, whose line moves with droop alone while the front end rests
     bit line_linear;
-    real line_start_v, line_time_ns, line_rate_v_per_ns;
 
     // clock generator and ring
     bit run_n1, run_n2, enable_1, run_p1, run_p2, enable_2;
@@ -206,6 +207,20 @@ module hansamp_model (
         pole3_ramp = tau_s * (1.0 - pole3_decay) / step_s;
     endtask
 
+    // follow trk's dip over one step
+    // The follower answers the current of the cells that are away from the tracking reference
+    // through its own pole; that current starts at drive_v (in volts at trk) and decays with the
+    // cells' time constant tau_s over the step.
+    function real kick_after(real start_v, real drive_v, real tau_s, real length_s);
+        real decay;
+        decay = $exp(-length_s / kick_tau_s);
+        if (drive_v == 0.0)
+            return start_v * decay;
+        if (tau_s > 0.999 * kick_tau_s && tau_s < 1.001 * kick_tau_s)
+            return start_v * decay + drive_v * length_s / kick_tau_s * decay;
+        return start_v * decay + drive_v * tau_s / (tau_s - kick_tau_s) * ($exp(-length_s / tau_s) - decay);
+    endfunction
+
     // take the magnitude of a real
     function real magnitude(real value);
         return value < 0.0 ? -value : value;
@@ -233,10 +248,27 @@ module hansamp_model (
     endfunction
 
     // evaluate one capacitor, a tracking one as of the last advance
+    // A held capacitor follows trk through the wiring between them by hold_coupling.
     function real cap_at_v(int j, real time_s);
         if (switch_on[j])
             return reference_cap_v + cap_offset_v[j] * $exp(cap_log[j] - track_log);
-        return droop_v(cap_v[j], time_s - cap_time_s[j]);
+        return droop_v(cap_v[j], time_s - cap_time_s[j]) + hold_coupling * (trk_v - cap_trk_v[j]);
+    endfunction
+
+    // read a held value onto the line
+    function real read_v(real held_v);
+        return read_offset_v + held_v * (read_gain + read_k2_per_v * held_v);
+    endfunction
+
+    // take the sample as the switch opens
+    // The switch opens sample_advance_s before the strobe instant, which is taken back along the
+    // capacitor's present slope, and its channel charge leaves the pedestal; both move with trk.
+    function real sampled_v(real tracked_v);
+        real offset_v, rate_v_per_s;
+        offset_v = trk_v - sample_ref_v;
+        rate_v_per_s = (trk_v - tracked_v) / cell_tau_at(trk_v);
+        return tracked_v - (sample_advance_s + sample_advance_slope_s_per_v * offset_v) * rate_v_per_s
+            - (sample_ped_v + sample_ped_slope * offset_v);
     endfunction
 
     // drive the readout line
@@ -246,7 +278,7 @@ module hansamp_model (
         bit selected;
         real lowest_v, cell_v;
         if (read_j >= 0)
-            return read_offset_v + read_gain * cap_at_v(read_j, time_s);
+            return read_v(cap_at_v(read_j, time_s));
         selected = 1'b0;
         lowest_v = 0.0;
         for (int j = 0; j < CELLS; j++)
@@ -256,7 +288,7 @@ module hansamp_model (
                     lowest_v = cell_v;
                 selected = 1'b1;
             end
-        return selected ? read_offset_v + read_gain * lowest_v : line_idle_v;
+        return selected ? read_v(lowest_v) : line_idle_v;
     endfunction
 
     // find the single selected cell
@@ -289,7 +321,7 @@ module hansamp_model (
     // and the third pole and the tracking cells take their inputs as linear over the step.
     task advance;
         real now_ns, trk_start_v, tia_start_v, two_pole_start_a, driven_a, error_a, swing_v;
-        real cell_tau_now_s, cell_decay;
+        real cell_tau_now_s, cell_decay, kick_drive_v;
         longint now_fs;
         now_ns = $realtime;
         now_fs = longint'(now_ns * FS_PER_NS);
@@ -314,9 +346,21 @@ module hansamp_model (
             swing_v = tia_out - tia_rest_v;
             trk_v = tia_rest_v - fol_shift_v + swing_v * (fol_gain + fol_k2_per_v * swing_v);
 
+            // draw trk down by the charge that the tracking cells take from it
+            // A cell that closed away from the tracking reference charges through its switch, and
+            // the follower answers that current through its own pole.
+            cell_tau_now_s = cell_tau_at(trk_start_v);
+            kick_drive_v = 0.0;
+            for (int j = 0; j < CELLS; j++)
+                if (switch_on[j])
+                    kick_drive_v = kick_drive_v
+                        - kick_gain_s * cap_offset_v[j] * $exp(cap_log[j] - track_log) / cell_tau_now_s;
+            if (kick_gain_s > 0.0)
+                kick_v = kick_after(kick_v, kick_drive_v, cell_tau_now_s, step_s);
+            trk_v = trk_v - kick_v;
+
             // move the tracking reference
             if (tracking_count > 0) begin
-                cell_tau_now_s = cell_tau_at(trk_start_v);
                 cell_decay = $exp(-step_s / cell_tau_now_s);
                 reference_cap_v = trk_v - (trk_v - trk_start_v) * cell_tau_now_s * (1.0 - cell_decay) / step_s
                     + (reference_cap_v - trk_start_v) * cell_decay;
@@ -350,7 +394,7 @@ module hansamp_model (
         reach_a = magnitude(held_input_a) + deviation_a;
         gain_v_per_a = magnitude(tia_rt_ohm) + reach_a * (2.0 * magnitude(tia_k2_v_per_a2)
             + 3.0 * magnitude(tia_k3_v_per_a3) * reach_a);
-        return deviation_a * gain_v_per_a < SETTLED_V;
+        return deviation_a * gain_v_per_a + magnitude(kick_v) < SETTLED_V;
     endfunction
 
     // open or close one cell's switch
@@ -366,7 +410,8 @@ module hansamp_model (
             cap_log[j] = track_log;
             tracking_count++;
         end else begin
-            cap_v[j] = cap_v[j] + ktc_noise_v();
+            cap_v[j] = sampled_v(cap_v[j]) + ktc_noise_v();
+            cap_trk_v[j] = trk_v;
             tracking_count--;
         end
         cap_time_s[j] = state_time_s;
@@ -380,11 +425,6 @@ module hansamp_model (
     // set the line's law for the grid updates
     task set_line_law;
         line_linear = read_j >= 0 && !switch_on[read_j] && droop_b_per_s == 0.0;
-        if (line_linear) begin
-            line_start_v = read_offset_v + read_gain * cap_v[read_j];
-            line_time_ns = cap_time_s[read_j] * NS_PER_S;
-            line_rate_v_per_ns = read_gain * droop_a_v_per_s / NS_PER_S;
-        end
     endtask
 
     // settle every node at the present sensor current
@@ -394,6 +434,7 @@ module hansamp_model (
         filtered_a = i_sensor;
         pole3_a = i_sensor;
         slope_a_per_s = 0.0;
+        kick_v = 0.0;
         at_rest = 1'b0;
         state_time_s = $realtime / NS_PER_S;
         state_fs = longint'($realtime * FS_PER_NS);
@@ -401,6 +442,7 @@ module hansamp_model (
         trk_v = follower_v(tia_out);
         for (int j = 0; j < CELLS; j++) begin
             cap_v[j] = trk_v;
+            cap_trk_v[j] = trk_v;
             cap_time_s[j] = state_time_s;
         end
         comparator_high = 1'b0;
@@ -432,8 +474,17 @@ module hansamp_model (
         temp_k = param("temp_k");
         droop_a_v_per_s = param("droop_a_v_per_s");
         droop_b_per_s = param("droop_b_per_s");
+        hold_coupling = param("hold_coupling");
+        kick_gain_s = param("kick_gain_s");
+        kick_tau_s = param("kick_tau_s");
+        sample_ref_v = param("sample_ref_v");
+        sample_ped_v = param("sample_ped_v");
+        sample_ped_slope = param("sample_ped_slope");
+        sample_advance_s = param("sample_advance_s");
+        sample_advance_slope_s_per_v = param("sample_advance_slope_s_per_v");
         read_gain = param("read_gain");
         read_offset_v = param("read_offset_v");
+        read_k2_per_v = param("read_k2_per_v");
         line_idle_v = param("line_idle_v");
         strobe_delay_s = param("strobe_delay_s");
         for (int j = 0; j < CELLS; j++)
@@ -449,8 +500,10 @@ module hansamp_model (
         if (tia_f0_hz <= 0.0 || tia_q <= 0.0 || cell_tau_s <= 0.0 || cell_cap_f <= 0.0 || temp_k < 0.0
             || tia_zero_hz <= 0.0 || tia_pole_hz <= 0.0 || tia_f3_hz <= 0.0)
             $fatal(1, "hansamp_model: frequencies, tia_q, cell_tau_s and cell_cap_f must be positive, temp_k not negative");
-        if (hold_delay_s < 0.0 || trig_delay_s < 0.0 || trig_hyst_v < 0.0)
-            $fatal(1, "hansamp_model: hold_delay_s, trig_delay_s and trig_hyst_v must not be negative");
+        if (hold_delay_s < 0.0 || trig_delay_s < 0.0 || trig_hyst_v < 0.0 || kick_gain_s < 0.0)
+            $fatal(1, "hansamp_model: hold_delay_s, trig_delay_s, trig_hyst_v and kick_gain_s must not be negative");
+        if (kick_tau_s <= 0.0)
+            $fatal(1, "hansamp_model: kick_tau_s must be positive");
         for (int j = 0; j < CELLS; j++)
             if (strobe_delay_s + skew_s[j] < 0.0)
                 $fatal(1, "hansamp_model: strobe_delay_s + skew_s_%0d is negative", j);
@@ -476,7 +529,7 @@ module hansamp_model (
             // move the line alone while the front end rests and one held cell is selected
             #(IDLE_STEP_NS);
             while (at_rest && line_linear && switch_on == '0) begin
-                out = line_start_v + line_rate_v_per_ns * ($realtime - line_time_ns);
+                out = line_v($realtime / NS_PER_S);
                 #(IDLE_STEP_NS);
             end
         end
@@ -485,8 +538,7 @@ module hansamp_model (
             at_rest = switch_on == '0 && front_end_at_rest();
         end
         if (rsel != '0)
-            out = line_linear ? line_start_v + line_rate_v_per_ns * ($realtime - line_time_ns)
-                : line_v($realtime / NS_PER_S);
+            out = line_v($realtime / NS_PER_S);
     end
 
     // take a new threshold at once if the front end rests, and wake the grid

@@ -23,7 +23,9 @@ LOGIC_BENCHES = {"controller", "flow"}
 PNG_LIMIT_BYTES = 60_000
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-READ_CELL = re.compile(r"read cell (\d+): model (\S+) V, transistors (\S+) V")
+ARRIVAL = re.compile(r"pulse at (\S+) ns")
+RECORDED_PEAK = re.compile(r"recorded peak: model (\S+) mV, transistors (\S+) mV, error (\S+)%")
+ARRIVALS = 4
 
 
 class DatasheetError(Exception):
@@ -423,28 +425,39 @@ def render(entries, runs):
 # model bench log
 
 def read_model_log(path):
-    """Read cells (cell, model V, transistors V) and the peak error of one model run."""
+    """Each pulse arrival's recorded peak (arrival ns, model mV, transistors mV, error %) and the
+    row's peak error, which must be the worst of them."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
-    reads, errors = [], []
+    arrivals, peaks, errors = [], [], []
     for line in text.splitlines():
-        if line.startswith("read cell"):
-            found = READ_CELL.fullmatch(line.strip())
+        line = line.strip()
+        if line.startswith("pulse at"):
+            found = ARRIVAL.fullmatch(line)
             if not found:
                 raise DatasheetError(f"{path}: unparsed line {line!r}")
-            reads.append((int(found.group(1)), number(found.group(2), path), number(found.group(3), path)))
+            arrivals.append(number(found.group(1), path))
+        elif line.startswith("recorded peak"):
+            found = RECORDED_PEAK.fullmatch(line)
+            if not found:
+                raise DatasheetError(f"{path}: unparsed line {line!r}")
+            peaks.append(tuple(number(value, path) for value in found.groups()))
         elif line.startswith("peak_error_pct"):
-            found = re.fullmatch(r"peak_error_pct = (\S+)", line.strip())
+            found = re.fullmatch(r"peak_error_pct = (\S+)", line)
             if not found:
                 raise DatasheetError(f"{path}: unparsed line {line!r}")
             errors.append(number(found.group(1), path))
-    if len(reads) < 2:
-        raise DatasheetError(f"{path}: {len(reads)} read cells, expected the baseline and the cells around the peak")
+    if len(arrivals) != ARRIVALS or len(peaks) != ARRIVALS:
+        raise DatasheetError(f"{path}: {len(arrivals)} pulse arrivals and {len(peaks)} recorded peaks, "
+                             f"expected {ARRIVALS} of each")
     if len(errors) != 1:
         raise DatasheetError(f"{path}: {len(errors)} lines give peak_error_pct, expected exactly one")
-    return reads, errors[0]
+    worst = max(error for _, _, error in peaks)
+    if abs(worst - errors[0]) > 1e-3:
+        raise DatasheetError(f"{path}: peak_error_pct {errors[0]:g} is not the worst arrival's {worst:g}")
+    return [(arrival,) + peak for arrival, peak in zip(arrivals, peaks)], errors[0]
 
 
 # plots
@@ -485,27 +498,29 @@ def plot_corners(entry, png, title):
 
 
 def plot_model(runs, row, png):
-    """Read cells of the pulse, model against transistors, and the peak error at each corner."""
+    """Peak error at each pulse arrival, and the worst arrival at each corner."""
     figure, (left, right) = plt.subplots(1, 2, figsize=(6, 4), gridspec_kw={"width_ratios": [3, 2]})
-    for index, (corner, (reads, _)) in enumerate(runs.items()):
-        slots = range(len(reads))
-        left.plot(slots, [model for _, model, _ in reads], "-", color=f"C{index}", label=corner)
-        left.plot(slots, [transistor for _, _, transistor in reads], "o", color=f"C{index}", markersize=4)
-    left.set_title("lines model, dots transistors", fontsize=8)
-    left.set_xlabel("read (baseline, then around the peak)", fontsize=8)
-    left.set_ylabel("line (V)")
+    for index, (corner, (arrivals, _)) in enumerate(runs.items()):
+        left.plot([arrival for arrival, *_ in arrivals], [error for *_, error in arrivals], "o-",
+                  color=f"C{index}", label=corner, markersize=4)
+    if "max" in row:
+        left.axhline(row["max"], color="C3", linestyle="--", label=f"limit {row['max']:g} %")
+    left.set_xlabel("pulse start (ns)", fontsize=8)
+    left.set_ylabel("recorded peak, model against transistors (%)", fontsize=8)
     left.legend(fontsize=7, loc="upper left")
     left.grid(alpha=0.3)
     errors = [error for _, error in runs.values()]
     bars = right.bar(list(runs), errors, color="C0", width=0.6)
     right.bar_label(bars, labels=[f"{error:.2f}" for error in errors], fontsize=7)
     if "max" in row:
-        right.axhline(row["max"], color="C3", linestyle="--", label=f"limit {row['max']:g} %")
-        right.legend(fontsize=7)
-    right.set_ylabel("peak error (%)")
+        right.axhline(row["max"], color="C3", linestyle="--")
+    top = max(errors + [row.get("max", 0)])
+    left.set_ylim(0, 1.3 * top)
+    right.set_ylim(0, 1.3 * top)
+    right.set_ylabel("worst of the four arrivals (%)", fontsize=8)
     right.tick_params(axis="x", labelsize=7, rotation=30)
     right.grid(axis="y", alpha=0.3)
-    figure.suptitle("0.3 mA pulse, model against transistors", fontsize=10)
+    figure.suptitle("0.3 mA pulse at four arrivals, model against transistors", fontsize=10)
     save(figure, png)
 
 

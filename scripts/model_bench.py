@@ -47,7 +47,7 @@ def write_deck(folder, name, header, netlist, params=None, channel=False, label=
     label = label or name
     text = "\n".join(lines + body[1:])
     if label != name:
-        text = text.replace(f"{name}.txt", f"{label}.txt")
+        text = text.replace(f"{name}.txt", f"{label}.txt").replace(f"{name}.inc", f"{label}.inc")
     path = folder / f"{label}.sp"
     path.write_text(text)
     return path
@@ -293,24 +293,193 @@ def fit_strobes(table, vdd, window=(4.3e-9, 20.3e-9)):
 # readout and droop
 
 READ_LINE = re.compile(r"^cell (\d+) trk_sampled (\S+) held_first (\S+) held_second (\S+) out_first (\S+) out_second (\S+)", re.M)
+COUPLING = re.compile(r"^coupling (\S+) held (\S+) trk (\S+)$", re.M)
 
 
 def fit_readout(text, interval=4.0e-6):
     rows = [tuple(float(value) for value in match) for match in READ_LINE.findall(text)]
     if len(rows) != 3 or any(value < 0 for row in rows for value in row[1:]):
         raise BenchError("the array run did not report three cells with every measure")
-    sampled = np.array([row[1] for row in rows])
     held = np.array([row[2] for row in rows])
     later = np.array([row[3] for row in rows])
     out = np.array([row[4] for row in rows])
+    out_later = np.array([row[5] for row in rows])
 
-    # The line is fitted against trk at the sampling instant, so that the switch's charge
-    # injection is part of the readout's gain and offset, as the model has no pedestal.
-    gain, offset = np.polyfit(sampled, out, 1)
+    # The line is fitted against the held node before its read, which carries the switch's
+    # pedestal and trk's coupling as the model's cells do. Both reads of each cell enter.
+    levels = np.concatenate([held, later])
+    lines = np.concatenate([out, out_later])
+    curve, gain, offset = np.polyfit(levels, lines, 2)
+    worst = np.max(np.abs(np.polyval([curve, gain, offset], levels) - lines))
+    if worst > 0.5e-3:
+        raise BenchError(f"the line lies {worst * 1e3:.2f} mV off its fit against the held nodes")
     rate = (later - held) / interval
     droop_b, droop_a = np.polyfit(held, rate, 1)
-    return {"read_gain": gain, "read_offset_v": offset, "line_idle_v": printed(text, "line_idle"),
-            "droop_a_v_per_s": droop_a, "droop_b_per_s": droop_b}
+
+    # trk's coupling into a held node: cell 0's held value against trk at four settled levels
+    coupled = [(float(held_v), float(trk_v)) for _, held_v, trk_v in COUPLING.findall(text)]
+    if len(coupled) != 4 or any(value < 0 for pair in coupled for value in pair):
+        raise BenchError("the array run did not report cell 0 held at four trk levels")
+    coupled_held, coupled_trk = (np.array(column) for column in zip(*coupled))
+    if np.ptp(coupled_trk) < 0.1:
+        raise BenchError(f"trk moved only {np.ptp(coupled_trk) * 1e3:.0f} mV while cell 0 held")
+    coupling, coupled_offset = np.polyfit(coupled_trk, coupled_held, 1)
+    worst = np.max(np.abs(coupling * coupled_trk + coupled_offset - coupled_held))
+    if worst > 0.2e-3:
+        raise BenchError(f"cell 0's held value lies {worst * 1e3:.2f} mV off a line in trk")
+    return {"read_gain": gain, "read_offset_v": offset, "read_k2_per_v": curve,
+            "line_idle_v": printed(text, "line_idle"), "droop_a_v_per_s": droop_a, "droop_b_per_s": droop_b,
+            "hold_coupling": coupling}
+
+
+# switch pedestal and sampling instant
+
+def cell_tau(params, level):
+    offset = level - params["cell_tau_ref_v"]
+    return params["cell_tau_s"] * np.exp(offset * (params["cell_tau_slope_per_v"] + offset * params["cell_tau_curve_per_v2"]))
+
+
+def track_as_model(t, trk, start_v, closed, opened, params, step=5e-12):
+    """The model's tracking cell, from start_v at its switch's closing to its opening, on a given trk:
+    one pole whose time constant is taken at trk at the start of each step, trk linear over the step."""
+    instants = np.append(np.arange(closed, opened, step), opened)
+    levels = np.interp(instants, t, trk)
+    cap = start_v
+    for length, before, after in zip(np.diff(instants), levels[:-1], levels[1:]):
+        if length <= 0:
+            continue
+        tau = cell_tau(params, before)
+        decay = math.exp(-length / tau)
+        cap = after - (after - before) * tau * (1 - decay) / length + (cap - before) * decay
+    return cap
+
+
+# The sampling run holds the sensor current at its middle until the sine starts.
+SINE_START = 8e-9
+
+
+def kick_after(start, drive, tau, length, kick_tau):
+    """trk's dip after one step, as the model takes it: the follower's pole driven by a current
+    that starts at drive (in volts at trk) and decays with the cells' time constant tau."""
+    decay = math.exp(-length / kick_tau)
+    if abs(tau - kick_tau) < 1e-3 * kick_tau:
+        return start * decay + drive * length / kick_tau * decay
+    return start * decay + drive * tau / (tau - kick_tau) * (math.exp(-length / tau) - decay)
+
+
+def kicked_trk(grid, level, switches, params, gain, kick_tau):
+    """trk at the grid's instants for a front end standing at level, as the model draws it down when
+    cells close onto it. switches are (instant, cell, closing, held value) in time order."""
+    reference, trk, kick, log = level, level, 0.0, 0.0
+    offsets = {}
+    out = np.empty(grid.size)
+    out[0] = trk
+    pending = list(switches)
+    for index in range(1, grid.size):
+        while pending and pending[0][0] <= grid[index - 1]:
+            _, cell, closing, held = pending.pop(0)
+            if closing:
+                offsets[cell] = (held - reference, log)
+            else:
+                offsets.pop(cell, None)
+        length = grid[index] - grid[index - 1]
+        tau = float(cell_tau(params, trk))
+        drive = -gain * sum(offset * math.exp(start - log) for offset, start in offsets.values()) / tau
+        kick = kick_after(kick, drive, tau, length, kick_tau)
+        after = level - kick
+        decay = math.exp(-length / tau)
+        reference = after - (after - trk) * tau * (1 - decay) / length + (reference - trk) * decay
+        log += length / tau
+        trk = after
+        out[index] = trk
+    return out
+
+
+def fit_kick(table, params, vdd, window):
+    """The dip of trk as cells close onto it, from the part of the run where the front end stands
+    still and every closing cell holds the rest level: the model's dip fitted to the transistors'
+    trk, with the follower's gain for the cells' current and its time constant."""
+    t = table[table_keys(table)[0]]
+    trk = table["v(trk)"]
+    switches = []
+    for cell in range(CELLS):
+        track = table[f"v(xa.x{cell}_track)"]
+        held = table[f"v(xa.x{cell}_held)"]
+        for instant in crossings(t, track, vdd / 2, True):
+            if window[0] < instant < window[1]:
+                switches.append((instant, cell, True, float(np.interp(instant, t, held))))
+        for instant in crossings(t, track, vdd / 2, False):
+            if window[0] < instant < window[1]:
+                switches.append((instant, cell, False, 0.0))
+    switches.sort()
+    closings = [each for each in switches if each[2]]
+    if len(closings) < 4:
+        raise BenchError(f"{len(closings)} cells closed while trk stood still, too few for its dip")
+    start = closings[0][0] - 0.1e-9
+    grid = np.arange(start, window[1], 5e-12)
+    measured = np.interp(grid, t, trk)
+    level = float(np.interp(start, t, trk))
+    if np.max(level - measured) < 1e-3:
+        raise BenchError("trk did not dip as cells closed onto it")
+
+    def residual(values):
+        gain, kick_tau, offset = values
+        return kicked_trk(grid, level + offset, switches, params, gain, kick_tau) - measured
+
+    # start from follower time constants a decade apart, and keep the closest fit
+    results = [optimize.least_squares(residual, [5e-12, kick_tau, 0.0], bounds=([0, 5e-12, -5e-3], [1e-10, 2e-9, 5e-3]),
+                                      x_scale=[1e-12, 1e-11, 1e-3]) for kick_tau in (30e-12, 100e-12, 300e-12, 1e-9)]
+    results = [each for each in results if each.success]
+    if not results:
+        raise BenchError("the fit of trk's dip did not converge")
+    result = min(results, key=lambda each: each.cost)
+    rms = float(np.sqrt(np.mean(result.fun ** 2)))
+    depth = float(np.max(level - measured))
+    if rms > 0.25 * depth:
+        raise BenchError(f"trk's dip lies {rms * 1e3:.2f} mV rms off its fit, against a depth of {depth * 1e3:.2f} mV")
+    return {"kick_gain_s": float(result.x[0]), "kick_tau_s": float(result.x[1])}
+
+
+def fit_sampling(table, params, vdd, window=(4.3e-9, 20.3e-9), settle=0.3e-9):
+    """Pedestal and sampling advance of the switch, each linear in the trk level.
+
+    For each cell that opens in the window, the model's pole tracks the transistors' trk from the
+    held value at the switch's closing. What the held node keeps 0.3 ns after the opening, less
+    trk's coupling since, is that tracked value less the pedestal and less the advance times the
+    tracked value's rate of change, as the model takes its sample."""
+    t = table[table_keys(table)[0]]
+    trk = table["v(trk)"]
+    reference = params["cell_tau_ref_v"]
+    rows = []
+    for cell in range(CELLS):
+        track = table[f"v(xa.x{cell}_track)"]
+        held = table[f"v(xa.x{cell}_held)"]
+        falls = crossings(t, track, vdd / 2, False)
+        falls = falls[(falls >= window[0]) & (falls < window[1])]
+        if len(falls) != 1:
+            raise BenchError(f"cell {cell} turned off {len(falls)} times in the sine's window")
+        rises = crossings(t, track, vdd / 2, True)
+        rises = rises[rises < falls[0]]
+        if len(rises) == 0:
+            raise BenchError(f"cell {cell} opened in the sine's window without having closed")
+        opened = falls[0]
+        tracked = track_as_model(t, trk, float(np.interp(rises[-1], t, held)), rises[-1], opened, params)
+        level = float(np.interp(opened, t, trk))
+        rate = (level - tracked) / float(cell_tau(params, level))
+        kept = float(np.interp(opened + settle, t, held)) \
+            - params["hold_coupling"] * (float(np.interp(opened + settle, t, trk)) - level)
+        rows.append((level - reference, rate, tracked - kept))
+    offset, rate, loss = (np.array(column) for column in zip(*rows))
+    if np.ptp(offset) < 0.1 or rate.min() > -0.05e9 or rate.max() < 0.05e9:
+        raise BenchError("the sine's samples do not span the range with both slopes")
+    basis = np.column_stack([np.ones_like(offset), offset, rate, rate * offset])
+    coefficients, *_ = np.linalg.lstsq(basis, loss, rcond=None)
+    worst = np.max(np.abs(basis @ coefficients - loss))
+    if worst > 1e-3:
+        raise BenchError(f"a sample lies {worst * 1e3:.2f} mV off the pedestal and advance fit")
+    ped, ped_slope, advance, advance_slope = (float(value) for value in coefficients)
+    return {"sample_ref_v": reference, "sample_ped_v": ped, "sample_ped_slope": ped_slope,
+            "sample_advance_s": advance, "sample_advance_slope_s_per_v": advance_slope}
 
 
 # cell capacitance
@@ -383,6 +552,15 @@ def pulse_points(start):
     return [(0.0, 0.0)] + [(start + offset, current) for offset, current in shape]
 
 
+def sensor_source(points):
+    """The sensor current for the transistor decks, leaving in, as the model's stimulus gives it."""
+    pairs = [f"{t:.9e} {current:.9e}" for t, current in points]
+    lines = ["* sensor current, written by the model bench", "isensor in 0 pwl(" + " ".join(pairs[:6])]
+    lines += ["+ " + " ".join(pairs[index:index + 6]) for index in range(6, len(pairs), 6)]
+    lines[-1] += ")"
+    return "\n".join(lines) + "\n"
+
+
 def record_stimulus(points, vth, stop, read_order, read_start, end):
     # the bench's clock source: its last pulse falls half a period after its last rise
     last_fall = CLOCK_FIRST_RISE + (int(stop / 1e-9) + CLOCK_AFTER_STOP - 1) * 1e-9 + 0.5e-9
@@ -426,6 +604,13 @@ STOP = 18.65e-9
 READ_START = 40e-9
 
 
+def worst_agreement(agreements):
+    """The arrival whose recorded peak lies furthest from the transistors'."""
+    if len(agreements) != len(ARRIVALS):
+        raise BenchError(f"{len(agreements)} pulse arrivals compared, not {len(ARRIVALS)}")
+    return max(agreements, key=lambda each: each["error_pct"])
+
+
 def pulse_agreement(binary, folder, params_path, header, netlist, params, vdd, seed, arrival, vth):
     """Recorded peak of one 0.3 mA pulse over the oldest record cell, in the model and in the
     transistors, both reading the baseline and the three cells around the model's peak at 8 MHz."""
@@ -448,9 +633,10 @@ def pulse_agreement(binary, folder, params_path, header, netlist, params, vdd, s
     slots = {f"rs{cell}": 1.0 for cell in range(CELLS)}
     for slot, cell in enumerate(reads):
         slots[f"rs{cell}"] = f"{READ_START + slot * SLOT:.6e}"
-    deck_params = {"tpulse": f"{arrival:.6e}", "t_stop": f"{STOP:.6e}", "t_end": f"{end:.6e}",
+    deck_params = {"t_stop": f"{STOP:.6e}", "t_end": f"{end:.6e}",
                    "ncycles": int(STOP / 1e-9) + CLOCK_AFTER_STOP, "vth_level": f"{vth:.6f}",
                    "held_start": f"{params['tia_rest_v'] - params['fol_shift_v']:.6f}", **slots}
+    (folder / f"pulse_{label}.inc").write_text(sensor_source(points))
     run_spice(folder, write_deck(folder, "pulse", header, netlist, deck_params, channel=True,
                                  label=f"pulse_{label}"))
     transistor = read_table(folder / f"pulse_{label}.txt")
@@ -466,16 +652,14 @@ def pulse_agreement(binary, folder, params_path, header, netlist, params, vdd, s
     if [cell for _, cell, _ in model["read"]] != reads:
         raise BenchError(f"the model read cells {[cell for _, cell, _ in model['read']]}, not {reads}")
 
-    # held values before the readout, where the transistors' sample and readout part
-    hold = crossings(t, transistor["v(xch.hold_b)"], vdd / 2, False)
-    if len(hold) != 1:
-        raise BenchError(f"hold rose {len(hold)} times in the transistor run, not once")
-    model_held = {cell: value for _, cell, value in model["sample"]}
+    # each read cell's sample in both, the transistors' held node 0.3 ns after the model's instant
+    model_sampled = {cell: (instant, value) for instant, cell, value in model["sample"]}
     print(f"pulse at {arrival * 1e9:.3f} ns")
     for (_, cell, value), (_, _, reference) in zip(model["read"], transistor_reads):
-        held = float(np.interp(hold[0] + 1e-9, t, transistor[f"v(xch.xa.x{cell}_held)"]))
+        instant, sampled = model_sampled[cell]
+        held = float(np.interp(instant + 0.3e-9, t, transistor[f"v(xch.xa.x{cell}_held)"]))
         print(f"read cell {cell}: model {value:.5f} V, transistors {reference:.5f} V; "
-              f"held model {model_held[cell]:.5f} V, transistors {held:.5f} V")
+              f"sampled at {instant * 1e9:.3f} ns, model {sampled:.5f} V, transistors {held:.5f} V")
     peak_model = recorded_peak(model["read"], baseline, around)
     peak_transistor = recorded_peak(transistor_reads, baseline, around)
     error = 100 * abs(peak_model - peak_transistor) / peak_transistor
@@ -537,15 +721,12 @@ def choose_reads(record):
     return newer, order[0], around
 
 
-def main():
-    env = environment()
+def fit_model(env):
+    """Every parameter of the model at the run's corner, from block runs, written to model.params."""
     folder = Path(env["SIGNOFF_DIR"])
     header, netlist = env["SIGNOFF_HEADER"], Path(env["SIGNOFF_NETLIST"])
     vdd = float(env["SIGNOFF_VDD"])
     temp_k = float(env["SIGNOFF_TEMP"]) + 273.15
-    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-    corner = env["SIGNOFF_CORNER"]
-    started = time.time()
 
     # cell capacitance from the extracted array
     width, length, wiring = drawn_capacitor(netlist)
@@ -567,14 +748,32 @@ def main():
     text = run_spice(folder, write_deck(folder, "array", header, netlist))
     params.update(fit_readout(text))
 
-    # strobe instants and hold
+    # strobe instants and hold, then the switch's pedestal and instant on a sine through the front end
     run_spice(folder, write_deck(folder, "strobes", header, netlist))
     params.update(fit_strobes(read_table(folder / "strobes.txt"), vdd))
+    run_spice(folder, write_deck(folder, "sampling", header, netlist,
+                                 {"i_mid": "175u", "i_amp": "160u", "sine_start": f"{SINE_START:.6e}",
+                                  "held_start": f"{rest - params['fol_shift_v']:.6f}"}))
+    sampling = read_table(folder / "sampling.txt")
+    params.update(fit_kick(sampling, params, vdd, (1e-9, SINE_START)))
+    params.update(fit_sampling(sampling, params, vdd, (SINE_START + 1.3e-9, SINE_START + 17.3e-9)))
 
     params_path = folder / "model.params"
-    write_params(params_path, params, corner)
+    write_params(params_path, params, env["SIGNOFF_CORNER"])
     for name, value in params.items():
         print(f"parameter {name} {value:.6g}")
+    return params, params_path
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    header, netlist = env["SIGNOFF_HEADER"], Path(env["SIGNOFF_NETLIST"])
+    vdd = float(env["SIGNOFF_VDD"])
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    started = time.time()
+    params, params_path = fit_model(env)
+    rest = params["tia_rest_v"]
 
     # the same pulse at four arrivals against the sampling grid, in the model and the transistors
     binary = build_model(folder)
@@ -583,7 +782,7 @@ def main():
     for arrival in ARRIVALS:
         agreements.append(pulse_agreement(binary, folder, params_path, header, netlist, params, vdd,
                                           seed, arrival, vth))
-    worst = max(agreements, key=lambda each: each["error_pct"])
+    worst = worst_agreement(agreements)
     print(f"worst_arrival_ns = {worst['arrival'] * 1e9:.3f}")
     print(f"peak_model_mv = {worst['model_mv']:.3f}")
     print(f"peak_transistor_mv = {worst['transistor_mv']:.3f}")

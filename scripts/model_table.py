@@ -7,13 +7,16 @@ import sys
 from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-FIGURES = ["peak_model_mv", "peak_transistor_mv", "peak_error_pct", "sndr_db"]
+FIGURES = ["worst_arrival_ns", "peak_model_mv", "peak_transistor_mv", "peak_error_pct", "sndr_db"]
 SHOWN = [
     ("tia_rest_v", "V", 1.0), ("tia_rt_ohm", "Ohm", 1.0), ("tia_k2_v_per_a2", "V/mA^2", 1e-6),
     ("tia_k3_v_per_a3", "V/mA^3", 1e-9), ("tia_f0_hz", "MHz", 1e-6), ("tia_q", "", 1.0),
     ("fol_shift_v", "V", 1.0), ("fol_gain", "", 1.0), ("fol_k2_per_v", "1/V", 1.0),
     ("cell_tau_s", "ps", 1e12), ("cell_cap_f", "fF", 1e15), ("droop_a_v_per_s", "mV/us", 1e-3),
-    ("droop_b_per_s", "1/ms", 1e-3), ("read_gain", "", 1.0), ("read_offset_v", "V", 1.0),
+    ("droop_b_per_s", "1/ms", 1e-3), ("hold_coupling", "%", 1e2), ("kick_gain_s", "ps", 1e12),
+    ("kick_tau_s", "ps", 1e12), ("sample_ped_v", "mV", 1e3), ("sample_ped_slope", "mV/V", 1e3),
+    ("sample_advance_s", "ps", 1e12), ("sample_advance_slope_s_per_v", "ps/V", 1e12),
+    ("read_gain", "", 1.0), ("read_offset_v", "V", 1.0), ("read_k2_per_v", "1/V", 1.0),
     ("line_idle_v", "V", 1.0), ("strobe_delay_s", "ps", 1e12), ("hold_delay_s", "ps", 1e12),
     ("trig_delay_s", "ns", 1e9), ("trig_hyst_v", "mV", 1e3),
 ]

@@ -167,22 +167,34 @@ def test_schematic_array_fails(tmp_path):
 
 
 def test_model_log_known_answer():
-    reads, error = datasheet.read_model_log(CASES / "datasheet_model.log")
-    print("reads:", reads, "peak error:", error)
-    assert len(reads) == 4
-    assert reads[0] == (21, 0.58670, 0.58798)
-    assert reads[2] == (29, 0.69927, 0.68191)
-    assert error == pytest.approx(7.908)
+    arrivals, error = datasheet.read_model_log(CASES / "datasheet_model.log")
+    print("arrivals:", arrivals, "peak error:", error)
+    assert len(arrivals) == 4
+    assert arrivals[0] == (9.3, 202.924, 199.331, 1.802)
+    assert arrivals[2] == (9.55, 203.208, 198.523, 2.36)
+    assert error == pytest.approx(2.36)
 
 
 def test_garbled_model_log_fails(tmp_path):
     with pytest.raises(DatasheetError, match="unparsed line"):
         datasheet.read_model_log(CASES / "datasheet_model_garbled.log")
+    lines = (CASES / "datasheet_model.log").read_text().splitlines()
     short = tmp_path / "short.log"
-    short.write_text("\n".join(line for line in (CASES / "datasheet_model.log").read_text().splitlines()
-                               if not line.startswith("peak_error_pct")))
+    short.write_text("\n".join(line for line in lines if not line.startswith("peak_error_pct")))
     with pytest.raises(DatasheetError, match="peak_error_pct"):
         datasheet.read_model_log(short)
+    three = tmp_path / "three.log"
+    three.write_text("\n".join(line for line in lines if "9.675" not in line))
+    with pytest.raises(DatasheetError, match="4 of each"):
+        datasheet.read_model_log(three)
+
+
+def test_model_log_figure_must_be_the_worst_arrival(tmp_path):
+    text = (CASES / "datasheet_model.log").read_text().replace("peak_error_pct = 2.360", "peak_error_pct = 1.802")
+    other = tmp_path / "other.log"
+    other.write_text(text)
+    with pytest.raises(DatasheetError, match="worst arrival"):
+        datasheet.read_model_log(other)
 
 
 def test_corner_plot_is_small(tmp_path):

@@ -103,7 +103,7 @@ def pwl_current(stimulus, time_s):
     return np.interp(time_s, times, currents)
 
 
-def reference_capacitor(params, stimulus, start_s, end_s, step_s=1e-12):
+def reference_capacitor(params, stimulus, start_s, end_s, step_s=1e-12, with_trk=False):
     """Continuous tracking-cell voltage from RK4 on the doublet, two-pole filter, third pole, TIA, follower and switch."""
     w0 = 2 * math.pi * params["tia_f0_hz"]
     q = params["tia_q"]
@@ -134,14 +134,18 @@ def reference_capacitor(params, stimulus, start_s, end_s, step_s=1e-12):
     middles = pwl_current(stimulus, times + step_s / 2)
     state = np.array([currents[0], currents[0], 0.0, currents[0], trk(currents[0])])
     caps = np.empty(times.size)
+    trks = np.empty(times.size)
     for index in range(times.size):
         caps[index] = state[4]
+        trks[index] = trk(state[3])
         end_current = currents[index + 1] if index + 1 < times.size else currents[index]
         k1 = slope(state, currents[index])
         k2 = slope(state + step_s / 2 * k1, middles[index])
         k3 = slope(state + step_s / 2 * k2, middles[index])
         k4 = slope(state + step_s * k3, end_current)
         state = state + step_s / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    if with_trk:
+        return times, caps, trks
     return times, caps
 
 
@@ -301,6 +305,89 @@ def test_reads_follow_samples(pulse, reference):
         sample_time, sample_v = samples[cell]
         held = sample_v + params["droop_a_v_per_s"] * (time_s - sample_time)
         assert value == pytest.approx(params["read_offset_v"] + params["read_gain"] * held, abs=3e-7)
+
+
+def quiet_samples(vvp, tmp_path, name, extra, drop):
+    params = write_params(tmp_path / f"{name}.params", drop=["temp_k"] + drop, extra="temp_k 0\n" + extra)
+    result, path = run_model(vvp, str(tmp_path), f"{name}.txt", params=params)
+    assert result.returncode == 0
+    return read_params(params), read_record(path)
+
+
+def test_pedestal_and_advance_against_the_reference(vvp, tmp_path):
+    """Each sample is the tracked value taken back by the advance along its slope, less the pedestal."""
+    params, record = quiet_samples(vvp, tmp_path, "switch",
+                                   "sample_ped_v 6e-3\nsample_ped_slope -20e-3\nsample_advance_s 25e-12\n"
+                                   "sample_advance_slope_s_per_v 40e-12",
+                                   ["sample_ped_v", "sample_ped_slope", "sample_advance_s", "sample_advance_slope_s_per_v"])
+    stimulus = read_stimulus(STIMULUS)
+    times, caps, trks = reference_capacitor(params, stimulus, 20e-9, 50e-9, with_trk=True)
+    slope = np.gradient(caps, times)
+    expected, got = [], []
+    for time_s, _, value in record["sample"]:
+        if not times[0] + 2e-9 < time_s < times[-1]:
+            continue
+        level = np.interp(time_s, times, trks)
+        offset = level - params["sample_ref_v"]
+        advance = params["sample_advance_s"] + params["sample_advance_slope_s_per_v"] * offset
+        pedestal = params["sample_ped_v"] + params["sample_ped_slope"] * offset
+        expected.append(np.interp(time_s, times, caps) - advance * np.interp(time_s, times, slope) - pedestal)
+        got.append(value)
+    residual = np.array(got) - np.array(expected)
+    moved = np.array(expected) - np.array([np.interp(time_s, times, caps) for time_s, _, _ in record["sample"]
+                                          if times[0] + 2e-9 < time_s < times[-1]])
+    print(f"{residual.size} samples: largest difference {np.abs(residual).max() * 1e6:.1f} uV, "
+          f"pedestal and advance move them by {np.abs(moved).min() * 1e3:.2f} to {np.abs(moved).max() * 1e3:.2f} mV")
+    assert residual.size >= 40
+    assert np.abs(moved).max() > 5e-3
+    assert np.abs(residual).max() < 50e-6
+
+
+def test_held_values_follow_trk_by_the_coupling(vvp, tmp_path):
+    """Reads after the pulse see each held value moved by the coupling times trk's change since it was taken."""
+    quiet, plain = quiet_samples(vvp, tmp_path, "plain", "hold_coupling 0", ["hold_coupling"])
+    _, coupled = quiet_samples(vvp, tmp_path, "coupled", "hold_coupling 0.05", ["hold_coupling"])
+    stimulus = read_stimulus(STIMULUS)
+    times, _, trks = reference_capacitor(quiet, stimulus, 20e-9, 50e-9, with_trk=True)
+    stop_time, _, _ = ring_rule(stimulus, quiet)
+    samples = dict(record_cells(plain, stop_time))
+    rest = quiet["tia_rest_v"] - quiet["fol_shift_v"]
+    checked = 0
+    for (time_s, cell, value), (_, _, reference) in zip(coupled["read"], plain["read"]):
+        sample_time, _ = samples[cell]
+        if not times[0] + 2e-9 < sample_time < times[-1]:
+            continue
+        shift = quiet["read_gain"] * 0.05 * (rest - np.interp(sample_time, times, trks))
+        assert value - reference == pytest.approx(shift, abs=2e-6)
+        checked += 1
+    print(f"{checked} reads moved by the coupling as expected")
+    assert checked >= 10
+
+
+def test_closing_cells_draw_trk_down(vvp, tmp_path):
+    """Cells that close holding the baseline draw trk down while the pulse is high, and none moves at rest."""
+    _, plain = quiet_samples(vvp, tmp_path, "unkicked", "kick_gain_s 0", ["kick_gain_s"])
+    _, kicked = quiet_samples(vvp, tmp_path, "kicked", "kick_gain_s 20e-12\nkick_tau_s 250e-12",
+                              ["kick_gain_s", "kick_tau_s"])
+    stimulus = read_stimulus(STIMULUS)
+    pulse_start = stimulus["pwl"][1][0]
+    before = [b[2] - a[2] for a, b in zip(plain["sample"], kicked["sample"]) if a[0] < pulse_start]
+    during = [b[2] - a[2] for a, b in zip(plain["sample"], kicked["sample"]) if pulse_start + 1e-9 < a[0] < pulse_start + 4e-9]
+    print(f"sample shifts before the pulse up to {max(map(abs, before)) * 1e6:.2f} uV, "
+          f"on the pulse {min(during) * 1e3:.2f} to {max(during) * 1e3:.2f} mV")
+    assert max(map(abs, before)) < 1e-6
+    assert len(during) >= 5
+    assert max(during) < 0 and min(during) < -1e-3
+
+
+def test_read_curve(vvp, tmp_path):
+    params, record = quiet_samples(vvp, tmp_path, "curve", "read_k2_per_v 0.3", ["read_k2_per_v"])
+    stop_time, _, _ = ring_rule(read_stimulus(STIMULUS), params)
+    samples = dict(record_cells(record, stop_time))
+    for time_s, cell, value in record["read"]:
+        sample_time, sample_v = samples[cell]
+        held = sample_v + params["droop_a_v_per_s"] * (time_s - sample_time)
+        assert value == pytest.approx(params["read_offset_v"] + params["read_gain"] * held + 0.3 * held ** 2, abs=3e-7)
 
 
 def test_ktc_noise_and_seeds(vvp, pulse, reference):

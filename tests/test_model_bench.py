@@ -151,19 +151,53 @@ def test_strobe_fit_fails_without_hold():
         bench.fit_strobes(table, 1.2)
 
 
-def test_readout_fit():
+def readout_text(coupling=0.012, line=(0.49, 0.97, 0.2)):
+    offset, gain, curve = line
     lines = ["line_idle = 4.4e-01"]
     for cell, level in enumerate([0.1, 0.23, 0.36]):
         held = level - 0.01
-        lines.append(f"cell {cell} trk_sampled {level} held_first {held} held_second {held + 4e-6 * (100 + 1000 * held)} "
-                     f"out_first {0.49 + 0.97 * level} out_second 0.5")
-    params = bench.fit_readout("\n".join(lines))
+        later = held + 4e-6 * (100 + 1000 * held)
+        lines.append(f"cell {cell} trk_sampled {level} held_first {held} held_second {later} "
+                     f"out_first {offset + gain * held + curve * held ** 2} "
+                     f"out_second {offset + gain * later + curve * later ** 2}")
+    for instant, trk in zip(["39n", "69n", "99n", "130n"], [0.11, 0.25, 0.39, 0.25]):
+        lines.append(f"coupling {instant} held {0.1 + coupling * (trk - 0.11)} trk {trk}")
+    return "\n".join(lines) + "\n"
+
+
+def test_readout_fit():
+    params = bench.fit_readout(readout_text())
     print("readout fit", params)
     assert params["read_gain"] == pytest.approx(0.97, rel=1e-6)
     assert params["read_offset_v"] == pytest.approx(0.49, abs=1e-6)
+    assert params["read_k2_per_v"] == pytest.approx(0.2, rel=1e-4)
     assert params["droop_a_v_per_s"] == pytest.approx(100, rel=1e-4)
     assert params["droop_b_per_s"] == pytest.approx(1000, rel=1e-4)
     assert params["line_idle_v"] == pytest.approx(0.44)
+    assert params["hold_coupling"] == pytest.approx(0.012, rel=1e-6)
+
+
+def test_readout_fit_takes_the_coupling_sign():
+    params = bench.fit_readout(readout_text(coupling=-0.02))
+    assert params["hold_coupling"] == pytest.approx(-0.02, rel=1e-6)
+
+
+def test_readout_fit_fails_without_the_coupling_points():
+    text = "\n".join(line for line in readout_text().splitlines() if not line.startswith("coupling 130n"))
+    with pytest.raises(bench.BenchError, match="four trk levels"):
+        bench.fit_readout(text)
+
+
+def test_readout_fit_fails_on_reads_off_one_curve():
+    garbled = []
+    for line in readout_text().splitlines():
+        if line.startswith("cell 1 "):
+            words = line.split()
+            words[-1] = f"{float(words[-1]) + 5e-3}"
+            line = " ".join(words)
+        garbled.append(line)
+    with pytest.raises(bench.BenchError, match="off its fit"):
+        bench.fit_readout("\n".join(garbled))
 
 
 def test_readout_fit_fails_on_a_failed_measure():
@@ -227,3 +261,163 @@ def test_record_parser_fails_on_an_unknown_line(tmp_path):
     record.write_text("sample 1e-9 3 0.2\nhello there\n")
     with pytest.raises(bench.BenchError):
         bench.read_record(record)
+
+
+SAMPLING_PARAMS = {"cell_tau_s": 80e-12, "cell_tau_ref_v": 0.25, "cell_tau_slope_per_v": 4.0,
+                   "cell_tau_curve_per_v2": 8.0, "hold_coupling": 0.012}
+
+
+def sampling_table(ped=(9.5e-3, -12e-3), advance=(29e-12, 10e-12), hz=187.5e6, step=2e-12):
+    """A ring's 32 cells sampling a sine on trk, each tracking for 1 ns through the model's pole,
+    keeping its tracked value less the pedestal and advance, then following trk by the coupling."""
+    t = np.arange(0, 22e-9, step)
+    trk = 0.25 + 0.125 * np.sin(2 * math.pi * hz * t)
+    table = {"time": t, "v(trk)": trk}
+    for cell in range(CELLS):
+        opened = 4.45e-9 + 0.5e-9 * cell
+        closed = opened - 1e-9
+        table[f"v(xa.x{cell}_track)"] = square(t, [closed, opened], rise=10e-12)
+        tracked = bench.track_as_model(t, trk, 0.25, closed, opened, SAMPLING_PARAMS)
+        level = float(np.interp(opened, t, trk))
+        offset = level - SAMPLING_PARAMS["cell_tau_ref_v"]
+        rate = (level - tracked) / float(bench.cell_tau(SAMPLING_PARAMS, level))
+        kept = tracked - (advance[0] + advance[1] * offset) * rate - (ped[0] + ped[1] * offset)
+        held = np.full_like(t, 0.25)
+        after = t >= opened
+        held[after] = kept + SAMPLING_PARAMS["hold_coupling"] * (trk[after] - level)
+        # while tracking, the held node is only read at the closing, where it is the start value
+        table[f"v(xa.x{cell}_held)"] = held
+    return table
+
+
+CELLS = bench.CELLS
+
+
+def test_sampling_fit_recovers_pedestal_and_advance():
+    fitted = bench.fit_sampling(sampling_table(), SAMPLING_PARAMS, 1.2)
+    print("sampling fit", fitted)
+    assert fitted["sample_ped_v"] == pytest.approx(9.5e-3, abs=2e-5)
+    assert fitted["sample_ped_slope"] == pytest.approx(-12e-3, abs=2e-4)
+    assert fitted["sample_advance_s"] == pytest.approx(29e-12, abs=0.3e-12)
+    assert fitted["sample_advance_slope_s_per_v"] == pytest.approx(10e-12, abs=3e-12)
+
+
+def test_sampling_fit_takes_the_advance_sign():
+    fitted = bench.fit_sampling(sampling_table(ped=(-3e-3, 20e-3), advance=(-15e-12, 0.0)), SAMPLING_PARAMS, 1.2)
+    assert fitted["sample_ped_v"] == pytest.approx(-3e-3, abs=2e-5)
+    assert fitted["sample_advance_s"] == pytest.approx(-15e-12, abs=0.3e-12)
+
+
+def test_sampling_fit_fails_on_a_constant_trk():
+    table = sampling_table()
+    table["v(trk)"] = np.full_like(table["v(trk)"], 0.25)
+    with pytest.raises(bench.BenchError, match="span"):
+        bench.fit_sampling(table, SAMPLING_PARAMS, 1.2)
+
+
+def test_sampling_fit_fails_on_a_cell_that_never_opens():
+    table = sampling_table()
+    table["v(xa.x7_track)"] = np.zeros_like(table["time"])
+    with pytest.raises(bench.BenchError, match="cell 7"):
+        bench.fit_sampling(table, SAMPLING_PARAMS, 1.2)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_worst_arrival_in_either_order(order):
+    agreements = [{"arrival": 9.3e-9 + 125e-12 * index, "error_pct": error}
+                  for index, error in enumerate([0.4, 1.7, 0.9, 0.2])]
+    worst = bench.worst_agreement([agreements[index] for index in order])
+    assert worst["error_pct"] == pytest.approx(1.7)
+    assert worst["arrival"] == pytest.approx(9.425e-9)
+
+
+def test_worst_arrival_fails_without_four():
+    with pytest.raises(bench.BenchError):
+        bench.worst_agreement([{"arrival": 9.3e-9, "error_pct": 0.5}])
+
+
+def kick_table(gain=20e-12, kick_tau=250e-12, level=0.25, rest=0.11):
+    """trk standing at level while a ring closes cells holding the rest level onto it every 0.5 ns,
+    drawn down as the model draws it."""
+    t = np.arange(0, 8e-9, 1e-12)
+    switches, table = [], {"time": t}
+    for cell in range(CELLS):
+        closed = 3.9e-9 + 0.5e-9 * (cell - 2) + 0.2e-12
+        opened = closed + 1e-9
+        table[f"v(xa.x{cell}_track)"] = square(t, [closed, opened], rise=10e-12)
+        table[f"v(xa.x{cell}_held)"] = np.full_like(t, rest)
+        if 1e-9 < closed < 8e-9:
+            switches.append((closed, cell, True, rest))
+        if 1e-9 < opened < 8e-9:
+            switches.append((opened, cell, False, 0.0))
+    switches.sort()
+    table["v(trk)"] = bench.kicked_trk(t, level, switches, SAMPLING_PARAMS, gain, kick_tau)
+    return table
+
+
+def test_kick_fit_recovers_gain_and_time_constant():
+    fitted = bench.fit_kick(kick_table(), SAMPLING_PARAMS, 1.2, (1e-9, 8e-9))
+    print("kick fit", fitted)
+    assert fitted["kick_gain_s"] == pytest.approx(20e-12, rel=0.03)
+    assert fitted["kick_tau_s"] == pytest.approx(250e-12, rel=0.03)
+
+
+def test_kick_fit_takes_a_faster_follower_higher_up():
+    fitted = bench.fit_kick(kick_table(gain=8e-12, kick_tau=140e-12, level=0.33, rest=0.15), SAMPLING_PARAMS, 1.2,
+                            (1e-9, 8e-9))
+    print("kick fit", fitted)
+    assert fitted["kick_gain_s"] == pytest.approx(8e-12, rel=0.05)
+    assert fitted["kick_tau_s"] == pytest.approx(140e-12, rel=0.05)
+
+
+def test_kick_fit_fails_without_a_dip():
+    table = kick_table()
+    table["v(trk)"] = np.full_like(table["time"], 0.25)
+    with pytest.raises(bench.BenchError, match="did not dip"):
+        bench.fit_kick(table, SAMPLING_PARAMS, 1.2, (1e-9, 8e-9))
+
+
+def test_kick_fit_fails_with_too_few_closings():
+    with pytest.raises(bench.BenchError, match="too few"):
+        bench.fit_kick(kick_table(), SAMPLING_PARAMS, 1.2, (1e-9, 4.0e-9))
+
+
+def test_sensor_source_keeps_every_point():
+    points = bench.pulse_points(9.425e-9)
+    text = bench.sensor_source(points)
+    print(text)
+    body = text.split("pwl(", 1)[1].replace("\n+", " ").rstrip().rstrip(")")
+    numbers = [float(word) for word in body.split()]
+    assert len(numbers) == 2 * len(points)
+    assert np.allclose(numbers[0::2], [t for t, _ in points], rtol=0, atol=1e-18)
+    assert np.allclose(numbers[1::2], [current for _, current in points], rtol=0, atol=1e-15)
+    assert text.count("isensor in 0 pwl(") == 1 and text.rstrip().endswith(")")
+
+
+def test_sensor_source_of_a_long_tone_keeps_femtoseconds():
+    import tone_record
+    points = tone_record.tone_points(18.65e-9)
+    text = bench.sensor_source(points)
+    body = text.split("pwl(", 1)[1].replace("\n+", " ").rstrip().rstrip(")")
+    times = [float(word) for word in body.split()[0::2]]
+    assert len(times) == len(points) and times[-1] == pytest.approx(points[-1][0], abs=1e-18)
+    assert np.all(np.diff(times) > 4.9e-12)
+
+
+def test_record_sndr_known_noise():
+    import tone_record
+    hold = 20.15e-9
+    instants = np.array([hold - (30 - slot) * 0.5e-9 for slot in range(31)])
+    clean = 0.7 + 0.12 * np.sin(2 * math.pi * 50e6 * instants + 0.3)
+    noise = 1e-3 * np.where(np.arange(31) % 2 == 0, 1.0, -1.0)
+    sndr = tone_record.record_sndr(list(clean + noise), hold)
+    expected = 10 * math.log10((0.12 ** 2 / 2) / 1e-6)
+    print(f"one record with 1 mV of alternating error: {sndr:.2f} dB against about {expected:.2f} dB")
+    assert sndr == pytest.approx(expected, abs=1.0)
+    assert tone_record.record_sndr(list(clean), hold) > 80
+
+
+def test_record_sndr_fails_on_a_short_record():
+    import tone_record
+    with pytest.raises(bench.BenchError, match="30 reads"):
+        tone_record.record_sndr([0.7] * 30, 20e-9)

@@ -57,6 +57,16 @@ cwell out 0 250f
 save v(xa.x0_held) v(xa.x1_held) v(xa.x2_held) v(out) v(trk)
 tran 1n 4.6u 0 20n
 
+* cell 0 held while trk settles at the bottom, middle, top and middle again, for trk's coupling
+* into a held node
+foreach t_now 39n 69n 99n 130n
+  let held_coupled = -1
+  let trk_coupled = -1
+  meas tran held_coupled find v(xa.x0_held) at=$t_now
+  meas tran trk_coupled find v(trk) at=$t_now
+  echo "coupling $t_now held $&held_coupled trk $&trk_coupled"
+end
+
 * trk just before each cell samples, held values on the idle line before each readout, and the
 * line at the end of each slot
 let t_idle1 = t_read1 - 2n

@@ -1,7 +1,8 @@
-hansamp model agreement, one 0.3 mA pulse through the whole channel
+hansamp model agreement, one record through the whole channel
 
-* The bench script sets the pulse start tpulse, the stop t_stop, the end t_end, trk's rest level
-* held_start and each cell's read slot rs0 to rs31 (a cell that is not read gets a slot after t_end).
+* The bench script writes the sensor current into pulse.inc and sets the stop t_stop, the end t_end,
+* trk's rest level held_start and each cell's read slot rs0 to rs31 (a cell that is not read gets a
+* slot after t_end).
 .param t_slot=125n
 .csparam t_end={t_end} t_stop={t_stop}
 
@@ -17,10 +18,9 @@ isf vdd ib_sf 50u
 icmp vdd ib_cmp 50u
 iread vdd ib_read 20u
 
-* sensor, 2 pF, one 0.3 mA pulse leaving in: 1 ns rise, 3 ns decay
+* sensor, 2 pF, with the bench script's current leaving in
 csensor in 0 2p
-isensor in 0 pwl(0 0 {tpulse} 0 {tpulse+1n} 0.3m {tpulse+2n} 0.215m {tpulse+3n} 0.154m
-+ {tpulse+5n} 0.079m {tpulse+8n} 0.029m {tpulse+12n} 0.0077m {tpulse+20n} 0)
+.include pulse.inc
 
 * threshold 30 mV above the TIA's rest level, through 1 kOhm; the comparator only loads tia_out here
 vvth vth_source 0 {vth_level}

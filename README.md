@@ -288,14 +288,19 @@ channel, driven by the same controller signals as the transistors (ck_p,
 ck_n, run, ring_reset, rsel) and giving q, trig and the line. Its front end
 is the sensor current through a low-frequency doublet, two complex poles and
 a real pole, then the TIA's static transfer (a cubic) and the follower's
-(a quadratic). A tracking cell follows trk through one pole and samples on
-its own strobe instant (a common delay from the clock edge plus its own
-skew), or at hold on a stop, with a kT/C draw from a seeded generator. A held
-value droops as dv/dt = a + b v, and the line reads it through one gain and
-offset. The ring and clock generator follow the netlists' structure: the
-three-latch run synchronisers, one phase edge a latch, and hold in place of
-the next phase edge. The record testbench `model/hansamp_model_tb.sv`
-drives it from a text stimulus and writes each sample, stop and read.
+(a quadratic). A tracking cell follows trk through one pole whose time
+constant grows with the trk level. A cell that closes away from trk draws
+trk down: its charging current passes through the follower's own pole. A
+cell samples on its own strobe instant (a common delay from the clock edge
+plus its own skew), or at hold on a stop. The switch opens a little before
+that instant and leaves a pedestal, both linear in the trk level, and a kT/C
+draw from a seeded generator is added. A held value droops as
+dv/dt = a + b v, follows trk through the wiring between them, and reaches
+the line through a quadratic in the held value. The ring and clock generator
+follow the netlists' structure: the three-latch run synchronisers, one phase
+edge a latch, and hold in place of the next phase edge. The record testbench
+`model/hansamp_model_tb.sv` drives it from a text stimulus and writes each
+sample, stop and read.
 
 The model bench (`scripts/model_bench.py`, a command bench of
 `signoff/hansamp.toml`) fits every parameter at the corner that `signoff`
@@ -306,23 +311,35 @@ gives it, from block runs through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`
 |---|---|---|
 | cap | one cap_cmim of the drawn size | cell capacitance, with the extracted wiring on cell 0's held node |
 | tia | TIA, comparator, extracted array with two cells tracking | static transfer (17 operating points), doublet, poles and cell pole (AC at 0.15 mA), comparator delay and hysteresis |
-| array | TIA and extracted array | readout gain and offset against trk at the sampling instant, idle line, droop of three cells over 4 us |
+| array | TIA and extracted array | the line against the held node (both reads of three cells), idle line, droop of three cells over 4 us, a held node against trk at four levels |
 | strobes | clock generator, ring, extracted array | strobe delay from the clock edge, the 32 skews, the hold delay |
+| sampling | TIA, clock generator, ring, extracted array | trk's dip as cells holding the rest level close onto it, then the pedestal and sampling advance from 32 samples of a 187.5 MHz sine at 32 phases |
 
-It then runs the model and a short transistor run of the same 0.3 mA pulse
-(`benches/model/pulse.sp`, the whole channel with bench-driven run, reset
-and read selects), reads the oldest record cell and the three cells around
-the peak in both at 8 MHz, and prints the recorded peak of each over that
-baseline and their difference, `peak_error_pct` (row model_agreement). It
-also prints `sndr_db` (stretch row sndr): 40 records of a 50 MHz tone from
-0.025 to 0.325 mA, each stopped one phase edge later than the one before, so
-that every cell is a stop cell and the stops cover a whole period of the
-tone. Each record is read out at 8 MHz oldest first, as the controller reads
-it, each sample is placed at its nominal instant, and one sine is fitted to
-all. The fitted
-parameters are kept in the run folder (model.params) and printed. `make
-model` runs the bench at every corner and prints the table of parameters
-and figures (`scripts/model_table.py`).
+The sampling deck runs the ring with the sensor current at mid-range for
+8 ns, then as a sine that spans 90% of the range. The dip is the model's own
+(the follower's gain for the cells' current and its time constant) fitted to
+the transistors' trk. For each sample of the sine, the model's pole is run
+on the transistors' trk from the switch's closing to its opening, and what
+the held node keeps is fitted as that tracked value less a pedestal and less
+an advance times the tracked value's slope.
+
+It then runs the same 0.3 mA pulse in the model and in a short transistor
+run (`benches/model/pulse.sp`, the whole channel with bench-driven run, reset
+and read selects) at four arrivals 125 ps apart (9.3, 9.425, 9.55 and
+9.675 ns), because a pulse arrives at any phase of the 500 ps grid, with the
+stop fixed at 18.65 ns. For each arrival it reads the oldest record cell and
+the three cells around the model's peak in both at 8 MHz, and prints the
+recorded peak of each over that baseline and their difference, with every
+read and held value beside it. `peak_error_pct` (row model_agreement) is the
+worst of the four arrivals, and `worst_arrival_ns` names it. The bench also
+prints `sndr_db` (stretch row sndr): 40 records of a 50 MHz tone from 0.025 to
+0.325 mA, each stopped one phase edge later than the one before, so that
+every cell is a stop cell and the stops cover a whole period of the tone.
+Each record is read out at 8 MHz oldest first, as the controller reads it,
+each sample is placed at its nominal instant, and one sine is fitted to all.
+The fitted parameters are kept in the run folder (model.params) and printed.
+`make model` runs the bench at every corner and prints the table of
+parameters and figures (`scripts/model_table.py`).
 
 ## Controller bench and flow
 
