@@ -69,11 +69,14 @@ signoff: rtl venv gds
 
 test: unit signoff
 
-# model fitted at every corner from block runs, against a short transistor run of the same pulse
+# model fitted at every corner from block runs, against short transistor runs of the same pulse at
+# four arrivals, then one record of the SNDR's tone in both at tt and ss_cold
 model: venv gds
 	@echo "== make model: the model bench at tt, ss_cold, ss_hot and ff_hot, 4 at a time (about 15 min)"
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) model -j 4 --out build/model
 	$(VPY) scripts/model_table.py build/model/spec
+	@echo "== make model: one tone record in the model and the transistors at tt and ss_cold, 2 at a time (about 10 min)"
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(CONFIG) tone_record -j 2 --corner tt,ss_cold --out build/tone
 
 # datasheet table and plots from the finished sign-off runs
 datasheet: venv

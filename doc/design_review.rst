@@ -231,6 +231,11 @@ design covers.
        10 mV in every sample.
      - ``trigger_mismatch`` (trigger_delay_mismatch, trigger_offset), 20
        samples at every corner; ``trigger`` (trigger_delay).
+   * - R18
+     - model_agreement held only at the bench's pulse arrival: 250 ps later the model read 2.36% high at ss_hot.
+     - model agreement
+     - Worst of four arrivals; the model gained the switch's pedestal, advance, trk's dip and coupling.
+     - ``model`` at every corner.
    * - R20
      - At ss_cold a cell tracking for one 1 ns window keeps part of a
        full-scale step that it held one ring turn before (1.72 mV, 0.63%, in

@@ -426,3 +426,59 @@ Tone records read in the wrong order
    SNDR moved from 47.4 to 46.9 dB at tt and from 41.5 to 41.2 dB at
    ss_cold (the model alone, outside signoff).
 
+
+Agreement at one pulse arrival
+   The model bench compared the recorded peak for one pulse arrival
+   (9.3 ns). With the pulse moved in 125 ps steps and the stop fixed, the
+   error read 1.80, 2.10, 2.36 and 1.49% at ss_hot (model bench,
+   ``signoff sim``, schematic blocks with the extracted array), with the
+   model above the transistors each time. The bench now takes the worst of
+   the four arrivals. The held values showed that the line matched (1.03
+   from held node to line in both) and the held values did not. The model
+   folded one pedestal into the read offset, sampled at the strobe
+   instant, and left a held value where it was taken, so its peak rose over
+   the baseline by the pedestal's change with level and by trk's coupling
+   into the held node as trk returned to rest (about 2.3 mV, 1.2%, on the
+   peak cell).
+
+Switch terms without trk's dip
+   A sine on trk through 50 Ohm, then through the front end, gave the
+   switch's pedestal (9.8 mV at mid-range, falling by 11.7 mV/V at ss_hot)
+   and its opening 29 ps before the strobe instant. The array run gave
+   trk's coupling into a held node (1.04%) and the line as a quadratic in
+   the held node. With these in the model the error grew to 2.66% at ss_hot
+   (9.3 ns). Run on the transistors' own trk, the model's cell predicted
+   their held values within 0.4 mV; run on its own trk, it sampled the
+   peak 1.1 to 1.6 mV high. Every cell that closes while holding the
+   baseline draws trk down by 6 to 8 mV while the pulse is high, and the
+   model's trk had no such dip.
+
+Dip of trk fitted with a free level
+   The model now draws trk down by the charging current of each cell that
+   closes away from it, through the follower's own pole, fitted where the
+   sampling run holds the front end still and every closing cell holds the
+   rest level. With the level before the dips free in that fit, a long
+   time constant (285 to 432 ps) filled the gaps between dips and lifted
+   the level by 3.6 to 4.0 mV instead. The model's trk then sagged 5 to
+   10 mV below the transistors' on the pulse's falling side, and the error
+   was 1.92% at tt (9.675 ns), 1.32% at ff_hot, 0.85% at ss_cold and 0.58%
+   at ss_hot. The level is now trk's before the first closing, and the fit
+   gives 8 to 10 ps and 90 to 110 ps at every corner. The sine also spans
+   the whole range, because the record's baseline sits at its bottom. The
+   worst of the four arrivals then reads 1.30% at tt, 1.74% at ss_cold,
+   1.70% at ss_hot and 1.50% at ff_hot (model bench, ``signoff sim``), and
+   moves by 0.2 to 0.9 points with the arrival. What is left is a level
+   error: the baseline cell reads 1.5 to 1.7 mV low at every corner (the
+   follower's quadratic is 0.25 to 0.37 mV off at zero current, and the
+   pedestal at the bottom of the range 0.4 mV), and the cells around the
+   peak read 0.5 to 1.9 mV high, about half of it in the line's settling
+   after the read before.
+
+SNDR once trk's dip and coupling are in the model
+   With the switch terms, trk's dip and trk's coupling, the model's SNDR
+   fell from 41.2 to 37.1 dB at ss_cold and from 41.8 to 36.8 dB at ss_hot
+   (model bench, ``signoff sim``). Each term alone costs 4 to 5 dB at
+   ss_hot: trk's coupling moves each record's samples by 1% of trk at the
+   readout, which differs from record to record, and the dip moves each
+   sample by the cells that closed before it. These effects are the
+   transistors', so the stretch figure was too high before.

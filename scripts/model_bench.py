@@ -422,13 +422,15 @@ def fit_kick(table, params, vdd, window):
     if np.max(level - measured) < 1e-3:
         raise BenchError("trk did not dip as cells closed onto it")
 
+    # The level is trk's before the first closing, so that the dips alone are fitted: with the
+    # level free, a long time constant fills the gaps between dips and lifts the level instead.
     def residual(values):
-        gain, kick_tau, offset = values
-        return kicked_trk(grid, level + offset, switches, params, gain, kick_tau) - measured
+        gain, kick_tau = values
+        return kicked_trk(grid, level, switches, params, gain, kick_tau) - measured
 
     # start from follower time constants a decade apart, and keep the closest fit
-    results = [optimize.least_squares(residual, [5e-12, kick_tau, 0.0], bounds=([0, 5e-12, -5e-3], [1e-10, 2e-9, 5e-3]),
-                                      x_scale=[1e-12, 1e-11, 1e-3]) for kick_tau in (30e-12, 100e-12, 300e-12, 1e-9)]
+    results = [optimize.least_squares(residual, [5e-12, kick_tau], bounds=([0, 5e-12], [1e-10, 2e-9]),
+                                      x_scale=[1e-12, 1e-11]) for kick_tau in (30e-12, 100e-12, 300e-12, 1e-9)]
     results = [each for each in results if each.success]
     if not results:
         raise BenchError("the fit of trk's dip did not converge")
@@ -752,7 +754,7 @@ def fit_model(env):
     run_spice(folder, write_deck(folder, "strobes", header, netlist))
     params.update(fit_strobes(read_table(folder / "strobes.txt"), vdd))
     run_spice(folder, write_deck(folder, "sampling", header, netlist,
-                                 {"i_mid": "175u", "i_amp": "160u", "sine_start": f"{SINE_START:.6e}",
+                                 {"i_mid": "175u", "i_amp": "175u", "sine_start": f"{SINE_START:.6e}",
                                   "held_start": f"{rest - params['fol_shift_v']:.6f}"}))
     sampling = read_table(folder / "sampling.txt")
     params.update(fit_kick(sampling, params, vdd, (1e-9, SINE_START)))

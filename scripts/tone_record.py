@@ -16,10 +16,10 @@ CELLS = bench.CELLS
 
 
 def tone_points(stop):
-    """The tone of the model bench's SNDR, 0.025 to 0.325 mA at 50 MHz, in 5 ps steps to 5 ns past
+    """The tone of the model bench's SNDR, 0.025 to 0.325 mA at 50 MHz, in 25 ps steps to 5 ns past
     the stop, then held."""
     return [(float(t), 0.175e-3 + 0.15e-3 * math.sin(2 * math.pi * TONE_HZ * t))
-            for t in np.arange(0.0, stop + 5e-9, 5e-12)]
+            for t in np.arange(0.0, stop + 5e-9, 25e-12)]
 
 
 def record_sndr(values, hold_time):
@@ -55,9 +55,12 @@ def main():
     slots = {f"rs{cell}": 1.0 for cell in range(CELLS)}
     for slot, cell in enumerate(order):
         slots[f"rs{cell}"] = f"{READ_START + slot * bench.SLOT:.6e}"
+    # Every held node starts where the model starts its cells, at trk for the tone's first current.
+    swing = params["tia_rt_ohm"] * points[0][1] + params["tia_k2_v_per_a2"] * points[0][1] ** 2 \
+        + params["tia_k3_v_per_a3"] * points[0][1] ** 3
+    held_start = params["tia_rest_v"] - params["fol_shift_v"] + swing * (params["fol_gain"] + params["fol_k2_per_v"] * swing)
     deck_params = {"t_stop": f"{STOP:.6e}", "t_end": f"{end:.6e}", "ncycles": int(STOP / 1e-9) + bench.CLOCK_AFTER_STOP,
-                   "vth_level": f"{vth:.6f}", "held_start": f"{params['tia_rest_v'] - params['fol_shift_v']:.6f}",
-                   **slots}
+                   "vth_level": f"{vth:.6f}", "held_start": f"{held_start:.6f}", **slots}
     (folder / "tone.inc").write_text(bench.sensor_source(points))
     bench.run_spice(folder, bench.write_deck(folder, "pulse", header, netlist, deck_params, channel=True, label="tone"),
                     minutes=60)

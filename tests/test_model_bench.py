@@ -401,7 +401,7 @@ def test_sensor_source_of_a_long_tone_keeps_femtoseconds():
     body = text.split("pwl(", 1)[1].replace("\n+", " ").rstrip().rstrip(")")
     times = [float(word) for word in body.split()[0::2]]
     assert len(times) == len(points) and times[-1] == pytest.approx(points[-1][0], abs=1e-18)
-    assert np.all(np.diff(times) > 4.9e-12)
+    assert np.all(np.diff(times) > 24.9e-12)
 
 
 def test_record_sndr_known_noise():

@@ -1,7 +1,7 @@
 hansamp model fit, switch pedestal and sampling instant on a sine through the front end
 
 * The bench script sets the sensor current's middle i_mid and amplitude i_amp, so that trk spans
-* about 90% of the range, the sine's start sine_start and trk's rest level held_start. Until the sine
+* the whole range, the sine's start sine_start and trk's rest level held_start. Until the sine
 * starts, trk stands at its middle and every cell that closes onto it holds the rest level, so each
 * closing draws trk down by the same step. The sine at 187.5 MHz then takes three periods over one
 * ring turn, so each of the 32 cells samples it at its own phase, on rising and falling slopes at

@@ -316,7 +316,7 @@ gives it, from block runs through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`
 | sampling | TIA, clock generator, ring, extracted array | trk's dip as cells holding the rest level close onto it, then the pedestal and sampling advance from 32 samples of a 187.5 MHz sine at 32 phases |
 
 The sampling deck runs the ring with the sensor current at mid-range for
-8 ns, then as a sine that spans 90% of the range. The dip is the model's own
+8 ns, then as a sine over the whole range. The dip is the model's own
 (the follower's gain for the cells' current and its time constant) fitted to
 the transistors' trk. For each sample of the sine, the model's pole is run
 on the transistors' trk from the switch's closing to its opening, and what
