@@ -123,13 +123,13 @@ core. On a 2-core machine the same user time would take about two hours.
 each row's corners in turn with their mismatch samples. A pool with one
 worker per core takes them first come, first served, and the planted faults
 run after every other check, each in a copy of the project with half the
-cores. The order is therefore the locked file's: the 80 strobes runs come
-fifth, and the long channel, model and pedestals runs start only after them
-and the 80 trigger_mismatch runs. The project cannot reorder locked rows, so
-it shortens the long runs instead (see the design notes, run time of the
-benches), and `make signoff` runs the array's configuration beside the
-channel's, where its mostly single-threaded checks fill cores that would
-otherwise idle.
+cores. The locked rows are ordered with the longest single runs first
+(model, channel, power, pedestals, then strobes), so that no long run is
+left to finish alone at the end, and `make signoff` runs the array's
+configuration beside the channel's, where its mostly single-threaded checks
+fill cores that would otherwise idle. The model's planted fault reruns the
+model bench, four pulse arrivals at each corner, so the faults take longer
+than the array's configuration can fill.
 
 ## Getting started
 
