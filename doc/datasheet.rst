@@ -336,7 +336,7 @@ corner, the worst is given. n/a marks a corner at which the row is not
 judged, and the row's note gives the reason. The least margin is the
 distance of the worst figure to its limit, and a stretch row gates nothing.
 The table and the plots below were made by ``make datasheet`` from the CI
-run (``.ci/run``) of commit dcd0474 on a clean clone, on 2026-12-21.
+run (``.ci/run``) of commit 0a342cf on a clean clone, on 2026-12-21.
 
 .. include:: datasheet_figures.rst
 

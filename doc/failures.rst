@@ -469,16 +469,25 @@ Dip of trk fitted with a free level
    1.70% at ss_hot and 1.50% at ff_hot (model bench, ``signoff sim``), and
    moves by 0.2 to 0.9 points with the arrival. What is left is a level
    error: the baseline cell reads 1.5 to 1.7 mV low at every corner (the
-   follower's quadratic is 0.25 to 0.37 mV off at zero current, and the
-   pedestal at the bottom of the range 0.4 mV), and the cells around the
-   peak read 0.5 to 1.9 mV high, about half of it in the line's settling
-   after the read before.
+   follower's quadratic lies 0.25 to 0.37 mV off at zero current, and at
+   ss_hot the fitted pedestal lies 0.4 mV off there), and at ss_hot the
+   cells around the peak read 0.4 to 1.7 mV high, about half of it in the
+   line's settling after the read before.
 
 SNDR once trk's dip and coupling are in the model
    With the switch terms, trk's dip and trk's coupling, the model's SNDR
-   fell from 41.2 to 37.1 dB at ss_cold and from 41.8 to 36.8 dB at ss_hot
-   (model bench, ``signoff sim``). Each term alone costs 4 to 5 dB at
-   ss_hot: trk's coupling moves each record's samples by 1% of trk at the
-   readout, which differs from record to record, and the dip moves each
-   sample by the cells that closed before it. These effects are the
-   transistors', so the stretch figure was too high before.
+   fell from 46.9 to 38.1 dB at tt, 41.2 to 37.1 dB at ss_cold, 41.8 to
+   36.8 dB at ss_hot and 42.7 to 36.1 dB at ff_hot (CI run of 0a342cf). At
+   ss_hot trk's coupling alone takes the model from 41.8 to 37.4 dB, and the
+   other terms together take 0.6 dB more (the model alone, with the
+   parameters of a model bench run at ss_hot). The SNDR's records hold the
+   tone's current from the stop through the readout, so the coupling moves
+   each record's samples by about 1% of a trk level that differs from
+   record to record. The coupling is the extracted 2.07 fF between trk and
+   each held node, and model_agreement needs it in the model. One record of
+   the tone reads 41.3 dB on the transistors and 43.4 dB in the model at
+   ss_hot, with the reads 2.1 mV rms apart (``tone_record`` by ``signoff
+   sim``, outside CI). In its first run the bench started the transistors'
+   held nodes at trk's rest and the model's cells at the tone's mid-level,
+   which put 4.5 mV between the first reads, and both now start at trk for
+   the tone's first current.

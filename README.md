@@ -27,7 +27,7 @@ strobes), carried to 1.2 V sg13_lv devices. The channel runs from 1.08 to
 ## Results
 
 The figures below come from `.ci/run` (`make test`) on a clean clone of
-commit dcd0474 with an empty HOME, on 2026-12-21. Both configurations ended
+commit 0a342cf with an empty HOME, on 2026-12-21. Both configurations ended
 in SIGNOFF PASS, with all four planted faults caught. The array is the
 extracted layout in every row that holds it (`signoff/hansamp.toml` gives it
 its layout key), and every other block is its schematic, so each transistor
@@ -53,10 +53,10 @@ has the same table with margins, made by `make datasheet` from that run.
 | supply power while sampling (mW) | at most 12 | 6.79 | | | | 5.21 |
 | record error, whole channel (mV) | at most 4 at tt, 8 elsewhere | 0.643 | 0.613 | 0.477 | 0.590 | 3.36 |
 | TIA phase margin, worst of 0 and 70 C (degrees) | at least 60 | 65.6 | 66.7 | 66.7 | 64.3 | 4.3 |
-| recorded peak of a 0.3 mA pulse, model against transistors (%) | at most 2 | 0.57 | 0.93 | 1.80 | 1.04 | 0.20 |
+| recorded peak of a 0.3 mA pulse, model against transistors, worst of four arrivals (%) | at most 2 | 1.30 | 1.74 | 1.70 | 1.50 | 0.26 |
 | controller bench failures, unknown outputs after reset | 0 | 0, 0 | | | | |
 | controller routing violations, worst setup and hold slack (ns) | 0, at least 0 | 0, 0.483, 0.110 | | | | 0.110 |
-| model SNDR, 50 MHz tone (dB, stretch) | at least 42 | 46.9 | 41.2 | 41.8 | 42.7 | -0.8 |
+| model SNDR, 50 MHz tone (dB, stretch) | at least 42 | 38.1 | 37.1 | 36.8 | 36.1 | -5.9 |
 | pedestal spread, worst of 20 mismatch samples (mV, stretch) | at most 4 | 1.89 | | | | 2.11 |
 | held value after 1 us against 100 us of idle (mV, own row) | at most 1 | 0.0004 | 0.0001 | 0.0007 | 0.0044 | 0.996 |
 | line against its idle level one read-clock period after deselection (mV, own row) | at most 1 | 0.0010 | 0.0052 | 0.0175 | 0.0072 | 0.983 |
@@ -75,12 +75,28 @@ at ss_hot.
 
 The array's configuration passed DRC (kit deck, 0 errors), LVS (match) and
 its droop row. The held-value and line rows are the project's own, from the
-array_idle bench. The stretch row sndr is missed at ss_cold (by 0.8 dB) and
-at ss_hot (by 0.2 dB). At ss_cold the switch's time constant grows from 47
-to 199 ps over the range, and with the model's switch pole following the
-trk level, as the transistors' does, the ss_cold figure fell from 50.0 to
-41.5 dB (model bench runs before and after that change). Reading each
-record oldest first, as the controller does, moved it to 41.2 dB.
+array_idle bench.
+
+The model's agreement is the worst of four pulse arrivals 125 ps apart,
+because a pulse arrives at any phase of the 500 ps grid. With one pulse
+arrival it read 1.80% at ss_hot, and 2.36% at the arrival 250 ps later. The
+model now carries the switch's pedestal and its opening ahead of the strobe
+instant, the dip in trk as a cell closes onto it, and trk's coupling into
+every held value, each fitted from block runs at the corner (see Model, and
+the failure notes). The four arrivals now lie within 0.2 to 0.9 points of
+each other at each corner, and the model reads 1.3 to 1.7% high, mostly
+from the baseline cell, which it reads 1.5 to 1.7 mV low.
+
+The stretch row sndr is now missed at every corner, by 3.9 to 5.9 dB. Held
+values follow trk through the 2.07 fF of extracted wiring between them (1.0
+to 1.2%), which model_agreement needs, and the SNDR's records hold the
+tone's current from the stop through the readout, so each record's samples
+move by 1% of a trk level that differs from record to record. That alone
+takes ss_hot from 41.8 to 37.4 dB (the model alone, with the parameters of
+a model bench run at ss_hot). One record of the tone in the transistors and
+the model (`tone_record` by `signoff sim` at ss_hot, outside CI) reads
+41.3 dB on the transistors and 43.4 dB in the model, with the reads 2.1 mV
+rms apart.
 
 ![one record at tt](doc/record_typical.png)
 
@@ -88,33 +104,38 @@ The plot shows one 0.3 mA pulse at tt (`make typical`, an earlier run on the
 schematic array): the array input trk and the 31 read-out samples, each
 referred to its capacitor through the fitted offset and gain.
 
-CI ran in 35.0 minutes on 8 cores (`.ci/run` of dcd0474 under
-`/usr/bin/time -v`, wall time 2102 s) and took 242.0 CPU-minutes of user
-time (14522 s, with 69 s of system time). The channel's configuration took
-28.3 minutes for its rows and 6.0 minutes for its planted faults, and the
+CI ran in 47.0 minutes on 8 cores (`.ci/run` of 0a342cf under
+`/usr/bin/time -v`, wall time 2817 s) and took 304.4 CPU-minutes of user
+time (18263 s, with 79 s of system time). The channel's configuration took
+33.5 minutes for its rows and 12.6 minutes for its planted faults, and the
 array's ran beside it. Each run is one thread. Its time below runs from its
 start to its last file, so it holds the run's CPU time and any wait for a
-core. On a 2-core machine the same user time would take about two hours.
+core. On a 2-core machine the same user time would take about two and a half
+hours.
 
 | Bench | Runs | Time of one run | Minutes, all runs |
 |---|---|---|---|
-| strobes | 80 (20 samples at 4 corners) | 56 to 118 s | 114.0 |
-| pedestals | 20 | 107 to 148 s | 43.2 |
-| model | 4 | 278 to 361 s | 22.0 |
-| channel | 4 | 283 to 373 s | 21.3 |
-| power | 1 | 202 s | 3.4 |
-| loop | 8 | 3 to 70 s | 3.0 |
-| trigger | 4 | 23 to 97 s | 3.0 |
-| linearity | 4 | 37 to 43 s | 2.7 |
-| flow | 1 | 151 s (two threads) | 2.5 |
-| trigger_mismatch | 80 (20 samples at 4 corners) | 1 to 3 s | 2.4 |
-| array_idle | 4 | 14 to 27 s | 1.3 |
-| droop | 1 | 75 s | 1.3 |
-| track_ac, noise | 4 each | 3 to 23 s | 1.1 |
-| controller | 1 | 7 s | 0.1 |
-| planted faults, channel configuration | model bench at 4 corners beside the controller bench | 357 s | about 22 |
-| array configuration | DRC, LVS, extraction, droop, two faults | 15 s, 3 s, 3 s, 78 s, 79 s | about 3 |
-| all | | | about 246 |
+| strobes | 80 (20 samples at 4 corners) | 61 to 104 s | 113.2 |
+| model | 4 | 852 to 1018 s | 63.1 |
+| pedestals | 20 | 117 to 142 s | 43.2 |
+| channel | 4 | 313 to 415 s | 24.2 |
+| power | 1 | 220 s | 3.7 |
+| trigger | 4 | 27 to 127 s | 3.8 |
+| loop | 8 | 2 to 66 s | 2.9 |
+| flow | 1 | 166 s (two threads) | 2.8 |
+| linearity | 4 | 34 to 40 s | 2.5 |
+| trigger_mismatch | 80 (20 samples at 4 corners) | 1 to 3 s | 2.5 |
+| array_idle | 4 | 14 to 29 s | 1.3 |
+| droop | 1 | 70 s | 1.2 |
+| track_ac, noise | 4 each | 2 to 17 s | 1.0 |
+| controller | 1 | 25 s | 0.4 |
+| planted faults, channel configuration | model bench at 4 corners (617 to 749 s) beside the controller bench | 753 s | about 47 |
+| array configuration | DRC, LVS, extraction, droop, two faults | 13 s, 3 s, 3 s, 82 s, 83 s | about 3 |
+| all | | | about 316 |
+
+The model bench takes four transistor runs of the pulse at each corner
+where it took one, so it grew from 22 to 63 CPU-minutes, and its planted
+fault from about 22 to 47.
 
 ### How the runs are scheduled
 
@@ -235,9 +256,10 @@ signoff sim signoff/hansamp.toml track_ac --corner ss_hot
 | clkring | none | hold against a running clock, stop and reset of the ring |
 | track_memory | none | a cell's memory, after one 1 ns window, of the level it held one ring turn before |
 | offset_budget (command) | none | the comparator's offset, device by device and stage by stage, from one-sigma shifts of each of the kit's mismatch draws |
+| tone_record (command) | none | one record of the SNDR's 50 MHz tone in the model and in the transistors, read oldest first, with the SNDR of each (`make model` runs it at tt and ss_cold) |
 | array_idle | idle_shift, line_recovery (own rows) | one held value read after 1 us and 100 us of idle, and the line's return to its idle level |
 | pedestals | pedestal_spread (stretch) | a constant 0.175 mA sampled by the running ring, stopped, and all cells read at 8 MHz; rms of the 31 record cells about their mean |
-| model (command) | model_agreement, sndr (stretch) | fits the model from block runs, compares its recorded peak of a 0.3 mA pulse with a short transistor run, and runs a 50 MHz tone over 40 records in the model |
+| model (command) | model_agreement, sndr (stretch) | fits the model from block runs, compares its recorded peak of a 0.3 mA pulse at four arrivals with a short transistor run of each, and runs a 50 MHz tone over 40 records in the model |
 | controller (command) | logic_bench, logic_reset | the controller's self-checking bench around the model, and its reset test, in Icarus |
 | flow (command) | logic_routing, logic_setup, logic_hold | the controller through the stock OpenROAD flow, timed at the slow and fast corners with a 5% derate |
 
@@ -329,8 +351,9 @@ and read selects) at four arrivals 125 ps apart (9.3, 9.425, 9.55 and
 9.675 ns), because a pulse arrives at any phase of the 500 ps grid, with the
 stop fixed at 18.65 ns. For each arrival it reads the oldest record cell and
 the three cells around the model's peak in both at 8 MHz, and prints the
-recorded peak of each over that baseline and their difference, with every
-read and held value beside it. `peak_error_pct` (row model_agreement) is the
+recorded peak of each over that baseline and their difference, with each
+read and each read cell's sample beside it (the transistors' held node
+0.3 ns after the model's sampling instant). `peak_error_pct` (row model_agreement) is the
 worst of the four arrivals, and `worst_arrival_ns` names it. The bench also
 prints `sndr_db` (stretch row sndr): 40 records of a 50 MHz tone from 0.025 to
 0.325 mA, each stopped one phase edge later than the one before, so that
