@@ -171,6 +171,12 @@ def fit_front_end(frequency, responses):
     return result.x[:5]
 
 
+def static_trk(params, current):
+    """trk for a steady sensor current, through the fitted TIA and follower transfers."""
+    swing = current * (params["tia_rt_ohm"] + current * (params["tia_k2_v_per_a2"] + current * params["tia_k3_v_per_a3"]))
+    return params["tia_rest_v"] - params["fol_shift_v"] + swing * (params["fol_gain"] + params["fol_k2_per_v"] * swing)
+
+
 def fit_dynamics(tables):
     frequency = tables[0][table_keys(tables[0])[0]]
     if any(len(table[table_keys(table)[0]]) != len(frequency) for table in tables):
@@ -422,6 +428,11 @@ def fit_kick(table, params, vdd, window):
     if np.max(level - measured) < 1e-3:
         raise BenchError("trk did not dip as cells closed onto it")
 
+    # The fit takes trk's level from just before the first closing, so trk must stand still there.
+    before = np.interp(np.arange(start - 0.5e-9, start, 5e-12), t, trk)
+    if np.ptp(before) > 1e-3:
+        raise BenchError(f"trk moved {np.ptp(before) * 1e3:.2f} mV in the 0.5 ns before the first closing")
+
     # The level is trk's before the first closing, so that the dips alone are fitted: with the
     # level free, a long time constant fills the gaps between dips and lifts the level instead.
     def residual(values):
@@ -439,6 +450,7 @@ def fit_kick(table, params, vdd, window):
     depth = float(np.max(level - measured))
     if rms > 0.25 * depth:
         raise BenchError(f"trk's dip lies {rms * 1e3:.2f} mV rms off its fit, against a depth of {depth * 1e3:.2f} mV")
+    log(f"trk's dip: {len(closings)} closings, {depth * 1e3:.2f} mV deep, fit {rms * 1e3:.2f} mV rms off")
     return {"kick_gain_s": float(result.x[0]), "kick_tau_s": float(result.x[1])}
 
 
@@ -637,7 +649,7 @@ def pulse_agreement(binary, folder, params_path, header, netlist, params, vdd, s
         slots[f"rs{cell}"] = f"{READ_START + slot * SLOT:.6e}"
     deck_params = {"t_stop": f"{STOP:.6e}", "t_end": f"{end:.6e}",
                    "ncycles": int(STOP / 1e-9) + CLOCK_AFTER_STOP, "vth_level": f"{vth:.6f}",
-                   "held_start": f"{params['tia_rest_v'] - params['fol_shift_v']:.6f}", **slots}
+                   "held_start": f"{static_trk(params, 0.0):.6f}", **slots}
     (folder / f"pulse_{label}.inc").write_text(sensor_source(points))
     run_spice(folder, write_deck(folder, "pulse", header, netlist, deck_params, channel=True,
                                  label=f"pulse_{label}"))
@@ -744,7 +756,6 @@ def fit_model(env):
     params.update(fit_dynamics([read_table(folder / f"tia_ac{index}.txt") for index in range(3)]))
     transient = read_table(folder / "tia_tran.txt")
     params.update(fit_comparator(transient, vdd))
-    rest = params["tia_rest_v"]
 
     # held cells, read twice
     text = run_spice(folder, write_deck(folder, "array", header, netlist))
@@ -755,7 +766,7 @@ def fit_model(env):
     params.update(fit_strobes(read_table(folder / "strobes.txt"), vdd))
     run_spice(folder, write_deck(folder, "sampling", header, netlist,
                                  {"i_mid": "175u", "i_amp": "175u", "sine_start": f"{SINE_START:.6e}",
-                                  "held_start": f"{rest - params['fol_shift_v']:.6f}"}))
+                                  "held_start": f"{static_trk(params, 0.0):.6f}"}))
     sampling = read_table(folder / "sampling.txt")
     params.update(fit_kick(sampling, params, vdd, (1e-9, SINE_START)))
     params.update(fit_sampling(sampling, params, vdd, (SINE_START + 1.3e-9, SINE_START + 17.3e-9)))

@@ -41,7 +41,12 @@ def main():
     # find the stop cell in the model, then read the record oldest first in both
     binary = bench.build_model(folder)
     points = tone_points(STOP)
-    vth = params["tia_rest_v"] + 1.0
+    # threshold 50 mV above tia_out at full scale, so that the comparator never fires and vth
+    # stays inside the supply
+    vth = params["tia_rest_v"] + 0.05 + 0.35e-3 * (params["tia_rt_ohm"] + 0.35e-3 * (
+        params["tia_k2_v_per_a2"] + 0.35e-3 * params["tia_k3_v_per_a3"]))
+    if vth > vdd - 0.1:
+        raise bench.BenchError(f"vth {vth:.3f} V lies within 0.1 V of the supply")
     full = bench.run_model(binary, folder, params_path, bench.record_stimulus(points, vth, STOP, [], READ_START, 60e-9),
                            "tone_stop", 1)
     newer = bench.stop_cell(full["stop"][-1][1])
@@ -56,9 +61,7 @@ def main():
     for slot, cell in enumerate(order):
         slots[f"rs{cell}"] = f"{READ_START + slot * bench.SLOT:.6e}"
     # Every held node starts where the model starts its cells, at trk for the tone's first current.
-    swing = params["tia_rt_ohm"] * points[0][1] + params["tia_k2_v_per_a2"] * points[0][1] ** 2 \
-        + params["tia_k3_v_per_a3"] * points[0][1] ** 3
-    held_start = params["tia_rest_v"] - params["fol_shift_v"] + swing * (params["fol_gain"] + params["fol_k2_per_v"] * swing)
+    held_start = bench.static_trk(params, points[0][1])
     deck_params = {"t_stop": f"{STOP:.6e}", "t_end": f"{end:.6e}", "ncycles": int(STOP / 1e-9) + bench.CLOCK_AFTER_STOP,
                    "vth_level": f"{vth:.6f}", "held_start": f"{held_start:.6f}", **slots}
     (folder / "tone.inc").write_text(bench.sensor_source(points))

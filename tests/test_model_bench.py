@@ -421,3 +421,19 @@ def test_record_sndr_fails_on_a_short_record():
     import tone_record
     with pytest.raises(bench.BenchError, match="30 reads"):
         tone_record.record_sndr([0.7] * 30, 20e-9)
+
+
+def test_kick_fit_fails_when_trk_moves_before_the_first_closing():
+    table = kick_table()
+    t = table["time"]
+    table["v(trk)"] = table["v(trk)"] + np.where(t < 3.3e-9, 3e-3 * (3.3e-9 - t) / 1e-9, 0.0)
+    with pytest.raises(bench.BenchError, match="before the first closing"):
+        bench.fit_kick(table, SAMPLING_PARAMS, 1.2, (1e-9, 8e-9))
+
+
+def test_static_trk_known_answer():
+    params = {"tia_rest_v": 0.5, "tia_rt_ohm": 1000.0, "tia_k2_v_per_a2": 2e5, "tia_k3_v_per_a3": -1e8,
+              "fol_shift_v": 0.38, "fol_gain": 0.9, "fol_k2_per_v": 0.05}
+    assert bench.static_trk(params, 0.0) == pytest.approx(0.12)
+    swing = 0.2e-3 * 1000 + 0.2e-3 ** 2 * 2e5 - 0.2e-3 ** 3 * 1e8
+    assert bench.static_trk(params, 0.2e-3) == pytest.approx(0.12 + swing * (0.9 + 0.05 * swing), abs=1e-12)
