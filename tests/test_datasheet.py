@@ -170,9 +170,10 @@ def test_model_log_known_answer():
     arrivals, error = datasheet.read_model_log(CASES / "datasheet_model.log")
     print("arrivals:", arrivals, "peak error:", error)
     assert len(arrivals) == 4
-    assert arrivals[0] == (9.3, 202.924, 199.331, 1.802)
-    assert arrivals[2] == (9.55, 203.208, 198.523, 2.36)
-    assert error == pytest.approx(2.36)
+    assert arrivals[0] == (9.3, 202.588, 199.331, 1.634)
+    assert arrivals[1] == (9.425, 203.764, 200.365, 1.696)
+    assert arrivals[3] == (9.675, 198.877, 195.869, 1.535)
+    assert error == pytest.approx(1.696)
 
 
 def test_garbled_model_log_fails(tmp_path):
@@ -190,7 +191,7 @@ def test_garbled_model_log_fails(tmp_path):
 
 
 def test_model_log_figure_must_be_the_worst_arrival(tmp_path):
-    text = (CASES / "datasheet_model.log").read_text().replace("peak_error_pct = 2.360", "peak_error_pct = 1.802")
+    text = (CASES / "datasheet_model.log").read_text().replace("peak_error_pct = 1.696", "peak_error_pct = 1.634")
     other = tmp_path / "other.log"
     other.write_text(text)
     with pytest.raises(DatasheetError, match="worst arrival"):
